@@ -1,0 +1,31 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+build/netlist/%.spice: cells/%.sch
+	@mkdir -p $(@D) build/xschem_home/.xschem
+	HOME=$(CURDIR)/build/xschem_home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) $<
+	@grep -q '^\.subckt $*' $@ || { echo "no subckt in $@"; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "missing symbol in $@"; rm -f $@; exit 1; }
+
+unit:
+	python3 -m pytest -q tests
+
+signoff: netlists
+	@cat signoff/pending
+	@for c in $(CONFIGS); do signoff run $$c || exit 1; done
+
+test: unit signoff
+
+system: netlists
+	signoff sim signoff/pa60.toml system --corner tt
+
+.PHONY: all netlists unit signoff test system

@@ -1,0 +1,187 @@
+import numpy as np
+import pytest
+
+from pa60meas.compression import one_db_point
+from pa60meas.fourier import MeasurementError, harmonic, power_dbm, wrap_degrees
+from pa60meas.loopgain import loop_gain, settling_time
+from pa60meas.sparams import mixed_mode, mu_factor, rollett_k, worst
+from pa60meas.spice import read_wrdata, measures
+
+F0 = 60e9
+
+
+def uneven_time(stop, points=4000, seed=3):
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(0.5, 1.5, points)
+    return np.concatenate(([0.0], np.cumsum(steps))) * stop / steps.sum()
+
+
+def test_harmonic_amplitude_and_phase():
+    t = uneven_time(1e-9)
+    v = 0.3 + 0.5 * np.cos(2 * np.pi * F0 * t + np.radians(30)) + 0.1 * np.cos(2 * np.pi * 2 * F0 * t)
+    amp, phase = harmonic(t, v, F0, 0.9e-9, 20)
+    assert amp == pytest.approx(0.5, rel=2e-3)
+    assert phase == pytest.approx(30, abs=0.3)
+    amp2, _ = harmonic(t, v, F0, 0.9e-9, 20, harmonic_number=2)
+    assert amp2 == pytest.approx(0.1, rel=1e-2)
+
+
+def test_harmonic_sign_of_phase():
+    t = uneven_time(1e-9)
+    _, lag = harmonic(t, np.sin(2 * np.pi * F0 * t), F0, 1e-9, 10)
+    assert lag == pytest.approx(-90, abs=0.3)
+
+
+def test_harmonic_window_outside_trace_fails():
+    t = uneven_time(1e-9)
+    with pytest.raises(MeasurementError):
+        harmonic(t, np.cos(2 * np.pi * F0 * t), F0, 1e-9, 100)
+
+
+@pytest.mark.parametrize("bad", ["nan", "reverse", "short"])
+def test_harmonic_garbled_trace_fails(bad):
+    t = uneven_time(1e-9)
+    v = np.cos(2 * np.pi * F0 * t)
+    if bad == "nan":
+        v[5] = np.nan
+    elif bad == "reverse":
+        t = t[::-1]
+    else:
+        t, v = t[:3], v[:3]
+    with pytest.raises(MeasurementError):
+        harmonic(t, v, F0, t[-1], 1)
+
+
+def test_power_dbm():
+    assert power_dbm(1.0) == pytest.approx(10.0, abs=1e-9)
+    assert power_dbm(np.sqrt(2 * 50 * 4e-3)) == pytest.approx(6.0206, abs=1e-3)
+    with pytest.raises(MeasurementError):
+        power_dbm(0.0)
+
+
+def test_wrap_degrees():
+    assert wrap_degrees(190) == pytest.approx(-170)
+    assert wrap_degrees(-190) == pytest.approx(170)
+
+
+def rapp_gain(pin, gain=20.0, psat=10.0, smooth=2.0):
+    pin_w = 10 ** (pin / 10)
+    pout_lin = pin_w * 10 ** (gain / 10)
+    psat_w = 10 ** (psat / 10)
+    pout = pout_lin / (1 + (pout_lin / psat_w) ** smooth) ** (1 / smooth)
+    pout_dbm = 10 * np.log10(pout)
+    return pout_dbm - pin, pout_dbm
+
+
+def test_one_db_point_of_rapp_curve():
+    pin, pout, steps = one_db_point(rapp_gain, -30, 0, 20.0, tolerance=0.005)
+    # closed form for smooth = 2 in power: (1 + x^2)^(1/2) = 10^(1/10)
+    x = np.sqrt(10 ** (2 / 10) - 1)
+    expected_pout = 10 + 10 * np.log10(x) - 1
+    assert pout == pytest.approx(expected_pout, abs=0.02)
+    assert pin == pytest.approx(expected_pout - 19, abs=0.02)
+    assert steps <= 12
+
+
+def test_one_db_point_bad_bracket_fails():
+    with pytest.raises(MeasurementError):
+        one_db_point(rapp_gain, -30, -25, 20.0)
+    with pytest.raises(MeasurementError):
+        one_db_point(rapp_gain, 0, 5, 20.0)
+
+
+def test_loop_gain():
+    assert loop_gain(1e-6, 2e-6) == pytest.approx(0.5)
+    assert loop_gain(1e-6, 5e-6) == pytest.approx(0.8)
+    assert loop_gain(-1e-6, -2e-6) == pytest.approx(0.5)
+    assert loop_gain(2e-6, 1e-6) == pytest.approx(-1.0)
+    with pytest.raises(MeasurementError):
+        loop_gain(0, 1e-6)
+    with pytest.raises(MeasurementError):
+        loop_gain(1e-6, -1e-6)
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+def test_settling_time_of_exponential(direction):
+    t = np.linspace(0, 10e-9, 20001)
+    tau = 0.2e-9
+    v = np.where(t < 2e-9, 0.0, direction * (1 - np.exp(-(t - 2e-9) / tau)))
+    assert settling_time(t, v, 2e-9) == pytest.approx(tau * np.log(10), rel=0.01)
+
+
+def test_settling_time_unsettled_fails():
+    t = np.linspace(0, 1e-9, 101)
+    v = t.copy()
+    with pytest.raises(MeasurementError):
+        settling_time(t, v, 0.5e-9)
+
+
+def two_port_to_four(sdd, scc):
+    r = np.sqrt(0.5)
+    m = np.array([[r, -r, 0, 0], [0, 0, r, -r], [r, r, 0, 0], [0, 0, r, r]])
+    smm = np.zeros((1, 4, 4), complex)
+    smm[0, :2, :2] = sdd
+    smm[0, 2:, 2:] = scc
+    return m.T @ smm @ m
+
+
+def test_mixed_mode_round_trip():
+    sdd = np.array([[0.1, 0.02j], [3.0, -0.2]])
+    scc = np.array([[0.5, 0.1], [0.4j, 0.3]])
+    got_dd, got_cc = mixed_mode(two_port_to_four(sdd, scc))
+    assert np.allclose(got_dd[0], sdd)
+    assert np.allclose(got_cc[0], scc)
+
+
+def test_mixed_mode_sign_of_differential_gain():
+    # a balanced amplifier that inverts: port 3 follows port 2
+    s4 = np.zeros((1, 4, 4), complex)
+    s4[0, 2, 0] = s4[0, 3, 1] = 2.0
+    sdd, _ = mixed_mode(s4)
+    assert sdd[0, 1, 0] == pytest.approx(2.0)
+    s4[0, 2, 0] = s4[0, 3, 1] = 0
+    s4[0, 3, 0] = s4[0, 2, 1] = 2.0
+    sdd, scc = mixed_mode(s4)
+    assert sdd[0, 1, 0] == pytest.approx(-2.0)
+    assert scc[0, 1, 0] == pytest.approx(2.0)
+
+
+def test_k_and_mu_known_values():
+    # matched unilateral amplifier with small feedback
+    s = np.array([[[0.0, 0.01], [10.0, 0.0]]])
+    assert rollett_k(s)[0] == pytest.approx((1 + 0.01) / (2 * 0.1))
+    assert mu_factor(s)[0] == pytest.approx(1 / 0.1)
+    # a reflecting port makes the two-port potentially unstable
+    s = np.array([[[1.2, 0.1], [2.0, 0.0]]])
+    assert rollett_k(s)[0] < 1
+    assert mu_factor(s)[0] < 1
+
+
+def test_worst_picks_least_in_either_order():
+    assert worst([1.3, 0.9], ["a", "b"]) == (0.9, "b")
+    assert worst([0.9, 1.3], ["a", "b"]) == (0.9, "a")
+    with pytest.raises(MeasurementError):
+        worst([], [])
+    with pytest.raises(MeasurementError):
+        worst([1.0, np.nan], ["a", "b"])
+
+
+def test_read_wrdata(tmp_path):
+    path = tmp_path / "out.txt"
+    path.write_text("0 1 0 2\n1e-12 3 1e-12 4\n")
+    data = read_wrdata(path, ["a", "b"])
+    assert list(data["b"]) == [2, 4]
+    with pytest.raises(MeasurementError):
+        read_wrdata(path, ["a"])
+    with pytest.raises(MeasurementError):
+        read_wrdata(tmp_path / "none.txt", ["a"])
+    path.write_text("0 1 0 x\n")
+    with pytest.raises(MeasurementError):
+        read_wrdata(path, ["a", "b"])
+
+
+def test_measures():
+    text = "gain_db              =  1.95e+01\nother = 3\n"
+    assert measures(text, ["gain_db"]) == {"gain_db": 19.5}
+    with pytest.raises(MeasurementError):
+        measures(text, ["pout"])
