@@ -49,3 +49,30 @@ def power_dbm(amplitude, resistance=50.0):
 
 def wrap_degrees(angle):
     return float((angle + 180.0) % 360.0 - 180.0)
+
+
+def largest_tone(t, v, t_start, t_end, f_low, f_high, pad=8):
+    """Peak amplitude and frequency of the largest tone in f_low..f_high over a window.
+
+    The window is detrended and Hann-weighted, so bias drift and the DC level
+    do not leak into the band; zero padding keeps the scalloping loss small.
+    """
+    t, v = _check_trace(t, v)
+    if not t[0] <= t_start < t_end <= t[-1]:
+        raise MeasurementError(f"window {t_start:.4g}..{t_end:.4g} s lies outside the trace")
+    span = t_end - t_start
+    if f_low < 2.5 / span:
+        raise MeasurementError("window too short to resolve the lowest frequency")
+    count = max(256, int(np.ceil(span * f_high * 8)))
+    grid = t_start + np.arange(count) * span / count
+    samples = np.interp(grid, t, v)
+    samples = samples - np.polyval(np.polyfit(grid - t_start, samples, 2), grid - t_start)
+    window = np.hanning(count)
+    spectrum = np.fft.rfft(samples * window, n=pad * count)
+    freq = np.fft.rfftfreq(pad * count, span / count)
+    band = (freq >= f_low) & (freq <= f_high)
+    if not band.any():
+        raise MeasurementError("no frequency bin in the band")
+    amplitude = 2 * np.abs(spectrum[band]) / window.sum()
+    i = int(np.argmax(amplitude))
+    return float(amplitude[i]), float(freq[band][i])

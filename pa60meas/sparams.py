@@ -48,3 +48,40 @@ def worst(values, labels):
         raise MeasurementError("a value is not finite")
     i = int(np.argmin(values))
     return float(values[i]), labels[i]
+
+
+def read_four_port(path):
+    """Frequencies and (n, 4, 4) S-matrix from wrdata of s_1_1 .. s_4_4, row by row."""
+    from pathlib import Path
+    path = Path(path)
+    if not path.exists():
+        raise MeasurementError(f"missing s-parameter file {path}")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasurementError(f"unreadable s-parameter file {path}: {error}") from None
+    if data.shape[1] != 48 or data.shape[0] < 2:
+        raise MeasurementError(f"{path} has shape {data.shape}, expected 48 columns of 16 complex traces")
+    freq = data[:, 0]
+    if np.any(data[:, 0::3] != freq[:, None]):
+        raise MeasurementError(f"{path} mixes frequency grids")
+    s4 = (data[:, 1::3] + 1j * data[:, 2::3]).reshape(-1, 4, 4)
+    if not np.all(np.isfinite(s4)):
+        raise MeasurementError(f"{path} holds a non-finite value")
+    return freq, s4
+
+
+def stability_figures(freq, s4, f_low, f_high):
+    """Least K and mu, differential and common mode, over f_low..f_high."""
+    band = (freq >= f_low) & (freq <= f_high)
+    if not band.any():
+        raise MeasurementError("no frequency point in the band")
+    sdd, scc = mixed_mode(s4[band])
+    f = freq[band]
+    figures = {}
+    for mode, s2 in (("dm", sdd), ("cm", scc)):
+        for name, factor in (("k", rollett_k), ("mu", mu_factor)):
+            values = factor(s2)
+            least, at = worst(values, list(f))
+            figures[f"{name}_{mode}_min"] = (least, at)
+    return figures

@@ -3,7 +3,7 @@
 .include pa60_core.spice
 
 * coil values, tuned with the rf stages
-.param f_coil=60e9 q_coil=15
+.param f_coil=60e9 q_coil=15 w_coil={2*3.14159265359*f_coil}
 .param l_in_p=120p l_in_s=90p k_in=0.75
 .param l_is_p=90p l_is_s=90p k_is=0.75
 .param l_out_p=90p l_out_s=140p k_out=0.75
@@ -13,13 +13,13 @@
 * lumped transformer: each winding is two coupled halves around its centre tap, q_coil at f_coil
 .subckt pa60_xfmr p1 pct p2 s1 sct s2 lp=100p ls=100p k=0.75 kh=0.4
 lpa p1 pa_r {lp/(2*(1+kh))}
-rpa pa_r pct {2*pi*f_coil*lp/(2*(1+kh))/q_coil}
+rpa pa_r pct {w_coil*lp/(2*(1+kh))/q_coil}
 lpb pct pb_r {lp/(2*(1+kh))}
-rpb pb_r p2 {2*pi*f_coil*lp/(2*(1+kh))/q_coil}
+rpb pb_r p2 {w_coil*lp/(2*(1+kh))/q_coil}
 lsa s1 sa_r {ls/(2*(1+kh))}
-rsa sa_r sct {2*pi*f_coil*ls/(2*(1+kh))/q_coil}
+rsa sa_r sct {w_coil*ls/(2*(1+kh))/q_coil}
 lsb sct sb_r {ls/(2*(1+kh))}
-rsb sb_r s2 {2*pi*f_coil*ls/(2*(1+kh))/q_coil}
+rsb sb_r s2 {w_coil*ls/(2*(1+kh))/q_coil}
 kp lpa lpb {kh}
 ks lsa lsb {kh}
 k1 lpa lsa {k}
@@ -31,7 +31,7 @@ k4 lpb lsa {k*kh}
 * series inductance of a connection, with its loss at q_coil
 .subckt pa60_wire a b l=15p
 lw a mid {l}
-rw mid b {2*pi*f_coil*l/q_coil}
+rw mid b {w_coil*l/q_coil}
 .ends pa60_wire
 
 .subckt pa60 rf_in rf_out vcc vss code0 code1 code2 code3 code4 adaptive_en trim_en trim_ref trim_high

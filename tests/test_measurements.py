@@ -185,3 +185,85 @@ def test_measures():
     assert measures(text, ["gain_db"]) == {"gain_db": 19.5}
     with pytest.raises(MeasurementError):
         measures(text, ["pout"])
+
+
+def write_four_port(path, freq, s4):
+    rows = []
+    for f, s in zip(freq, s4):
+        rows.append(" ".join(f"{f:.6e} {v.real:.9e} {v.imag:.9e}" for v in s.reshape(16)))
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_four_port_file_round_trip_and_figures(tmp_path):
+    from pa60meas.sparams import read_four_port, stability_figures
+    freq = np.array([1e9, 60e9, 130e9])
+    # stable differential mode, potentially unstable common mode at 60 GHz only
+    sdd = np.array([[[0.0, 0.01], [10.0, 0.0]]] * 3)
+    scc = np.array([[[0.0, 0.01], [10.0, 0.0]], [[1.2, 0.1], [2.0, 0.0]], [[0.0, 0.01], [10.0, 0.0]]])
+    s4 = np.concatenate([two_port_to_four(d, c) for d, c in zip(sdd, scc)])
+    path = tmp_path / "s.txt"
+    write_four_port(path, freq, s4)
+    got_freq, got = read_four_port(path)
+    assert np.allclose(got, s4)
+    figures = stability_figures(got_freq, got, 1e9, 120e9)
+    assert figures["k_dm_min"][0] == pytest.approx(5.05)
+    assert figures["mu_dm_min"][0] == pytest.approx(10.0)
+    assert figures["k_cm_min"][0] < 1 and figures["k_cm_min"][1] == 60e9
+    assert figures["mu_cm_min"][0] < 1
+    # the 130 GHz point lies outside the band and must not count
+    s4[2] = two_port_to_four(np.array([[1.5, 0.5], [3.0, 0.0]]), scc[2])[0]
+    write_four_port(path, freq, s4)
+    assert stability_figures(*read_four_port(path), 1e9, 120e9)["k_dm_min"][0] == pytest.approx(5.05)
+
+
+def test_four_port_file_garbled_or_missing_fails(tmp_path):
+    from pa60meas.sparams import read_four_port, stability_figures
+    with pytest.raises(MeasurementError):
+        read_four_port(tmp_path / "none.txt")
+    path = tmp_path / "s.txt"
+    path.write_text("1e9 0.1 0.2\n2e9 0.1 0.2\n")
+    with pytest.raises(MeasurementError):
+        read_four_port(path)
+    freq = np.array([1e9, 2e9])
+    s4 = np.concatenate([two_port_to_four(np.eye(2) * 0.1, np.eye(2) * 0.1)] * 2)
+    write_four_port(path, freq, s4)
+    path.write_text(path.read_text().replace("2.000000e+09", "3.000000e+09", 1))
+    with pytest.raises(MeasurementError):
+        read_four_port(path)
+    write_four_port(path, freq, s4)
+    with pytest.raises(MeasurementError):
+        stability_figures(*read_four_port(path), 50e9, 60e9)
+
+
+def test_largest_tone_amplitude_and_frequency():
+    from pa60meas.fourier import largest_tone
+    t = uneven_time(6e-9, points=60000)
+    v = 0.9 + 0.05 * np.exp(-t / 1e-9) + 3e-3 * np.cos(2 * np.pi * 87.3e9 * t + 1.0) + 1e-3 * np.cos(2 * np.pi * 20e9 * t)
+    amp, freq = largest_tone(t, v, 1e-9, 5e-9, 1e9, 120e9)
+    assert amp == pytest.approx(3e-3, rel=0.03)
+    assert freq == pytest.approx(87.3e9, abs=0.1e9)
+    # the band excludes the larger tone
+    amp, freq = largest_tone(t, v, 1e-9, 5e-9, 1e9, 50e9)
+    assert amp == pytest.approx(1e-3, rel=0.03)
+    assert freq == pytest.approx(20e9, abs=0.1e9)
+
+
+def test_largest_tone_quiet_node_reads_low():
+    from pa60meas.fourier import largest_tone
+    t = uneven_time(6e-9)
+    v = 1.1 - 0.2 * np.exp(-t / 2e-9)
+    amp, _ = largest_tone(t, v, 1e-9, 5e-9, 1e9, 120e9)
+    assert amp < 3e-5
+
+
+def test_largest_tone_bad_window_fails():
+    from pa60meas.fourier import largest_tone
+    t = uneven_time(6e-9)
+    v = np.cos(2 * np.pi * 60e9 * t)
+    with pytest.raises(MeasurementError):
+        largest_tone(t, v, 1e-9, 7e-9, 1e9, 120e9)
+    with pytest.raises(MeasurementError):
+        largest_tone(t, v, 1e-9, 1.5e-9, 1e9, 120e9)
+    v[10] = np.inf
+    with pytest.raises(MeasurementError):
+        largest_tone(t, v, 1e-9, 5e-9, 1e9, 120e9)
