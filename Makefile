@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-all: netlists
+all: netlists logic
 
 netlists: $(NETLISTS)
 
@@ -16,16 +16,22 @@ build/netlist/%.spice: cells/%.sch
 	@grep -q '^\.subckt $*' $@ || { echo "no subckt in $@"; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "missing symbol in $@"; rm -f $@; exit 1; }
 
+logic: build/logic/pa60_trim.vvp
+
+build/logic/pa60_trim.vvp: logic/pa60_trim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
 unit:
 	python3 -m pytest -q tests
 
-signoff: netlists
+signoff: all
 	@cat signoff/pending
 	@for c in $(CONFIGS); do signoff run $$c || exit 1; done
 
 test: unit signoff
 
-system: netlists
+system: all
 	signoff sim signoff/pa60.toml system --corner tt
 
-.PHONY: all netlists unit signoff test system
+.PHONY: all netlists logic unit signoff test system
