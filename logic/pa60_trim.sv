@@ -12,6 +12,7 @@ module pa60_trim (
 );
 
     localparam logic [4:0] RESET_CODE = 5'd16;
+    localparam logic [2:0] WAKE = 3'd5;
 
     logic       start_meta, start_sync, start_last;
     logic       high_meta, high_sync;
@@ -41,12 +42,13 @@ module pa60_trim (
     // trial bit cleared when the replica runs above the reference
     always_comb begin
         decided = code;
-        if (high_sync)
+        if (high_sync && bit_index != WAKE)
             decided[bit_index] = 1'b0;
     end
 
     // successive approximation, four clocks a bit
-    // phase 3 reads high_sync, which holds trim_high as it was two clocks after the code changed
+    // phase 3 reads high_sync, which holds trim_high as it was two clocks after the code changed.
+    // The first four clocks only power up the replica and comparator, with the first trial code applied.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             code       <= RESET_CODE;
@@ -63,13 +65,15 @@ module pa60_trim (
                 trim_done  <= 1'b0;
                 trim_range <= 1'b0;
                 searching  <= 1'b1;
-                bit_index  <= 3'd4;
+                bit_index  <= WAKE;
                 phase      <= 2'd0;
             end
         end else begin
             phase <= phase + 2'd1;
             if (phase == 2'd3) begin
-                if (bit_index == 3'd0) begin
+                if (bit_index == WAKE) begin
+                    bit_index <= 3'd4;
+                end else if (bit_index == 3'd0) begin
                     code       <= decided;
                     trim_en    <= 1'b0;
                     trim_done  <= 1'b1;

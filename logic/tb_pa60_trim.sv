@@ -5,7 +5,7 @@ module tb_pa60_trim;
     localparam real CLOCK_NS = 100.0;
     localparam real COMPARATOR_NS = 130.0;
     localparam real REFERENCE_UA = 4040.0;
-    localparam int  SEARCH_CLOCKS = 20;
+    localparam int  SEARCH_CLOCKS = 24;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b0;
