@@ -1,0 +1,159 @@
+import math
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from pa60meas import spice  # noqa: E402
+from pa60meas.fourier import MeasurementError, harmonic, power_dbm, wrap_degrees  # noqa: E402
+
+F0 = 60e9
+TOP = ROOT / "spice" / "pa60.spice"
+SOURCE_OHMS = 50.0
+LOAD_OHMS = 50.0
+TRIM_TEMP = 27
+TRIM_VDD = 1.2
+MID_CODE = 16
+
+# collector and bias nets of the top level, for diagnostics
+NET_DRIVER = ("xdut.drv_p", "xdut.drv_n")
+NET_OUTPUT = ("xdut.out_p", "xdut.out_n")
+NET_BIAS = "xdut.vb_out"
+
+
+class Corner:
+    def __init__(self):
+        try:
+            self.name = os.environ["SIGNOFF_CORNER"]
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+            self.temp = float(os.environ["SIGNOFF_TEMP"])
+            self.header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+            self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+            self.workdir = Path(os.environ["SIGNOFF_DIR"])
+        except (KeyError, OSError) as error:
+            raise SystemExit(f"not run by signoff: {error}") from None
+        self.cpu_seconds = 0.0
+
+    def deck_head(self, title, temp=None, vdd=None):
+        lines = [title, self.header.rstrip()]
+        if temp is not None:
+            lines.append(f".temp {temp}")
+        if vdd is not None:
+            lines.append(f".param vdd={vdd}")
+        lines.append(f".include {self.netlist}")
+        lines.append(f".include {TOP}")
+        return "\n".join(lines) + "\n"
+
+    def run(self, deck, name):
+        start = time.process_time()
+        before = os.times()
+        text = spice.run(deck, self.workdir, name)
+        after = os.times()
+        self.cpu_seconds += (after.children_user - before.children_user) + (time.process_time() - start)
+        return text
+
+
+def code_sources(code, vdd_expr="{vdd}"):
+    if not 0 <= code <= 31:
+        raise MeasurementError(f"code {code} out of range")
+    lines = []
+    for bit in range(5):
+        level = vdd_expr if (code >> bit) & 1 else "0"
+        lines.append(f"vcode{bit} code{bit} 0 {level}")
+    return "\n".join(lines)
+
+
+def rf_pwl(levels_dbm, hold, ramp=100e-12, start=100e-12, points_per_period=16):
+    """PWL text of a 60 GHz source voltage stepping through available powers.
+
+    Each level is held for `hold` seconds after a linear envelope ramp, so
+    the deck's time points follow the carrier and no global step is needed.
+    """
+    amplitudes = [math.sqrt(8 * SOURCE_OHMS * 10 ** (p / 10) * 1e-3) for p in levels_dbm]
+    t_end = start + len(levels_dbm) * (ramp + hold)
+    dt = 1 / (F0 * points_per_period)
+    times = np.arange(start, t_end + dt / 2, dt)
+    envelope = np.zeros_like(times)
+    previous = 0.0
+    for i, amplitude in enumerate(amplitudes):
+        t0 = start + i * (ramp + hold)
+        rising = (times >= t0) & (times < t0 + ramp)
+        envelope[rising] = previous + (amplitude - previous) * (times[rising] - t0) / ramp
+        envelope[(times >= t0 + ramp) & (times <= t0 + ramp + hold + dt / 2)] = amplitude
+        previous = amplitude
+    values = envelope * np.sin(2 * np.pi * F0 * (times - start))
+    pairs = " ".join(f"{t:.6e} {v:.6e}" for t, v in zip(times, values))
+    windows = [(start + (i + 1) * (ramp + hold)) for i in range(len(levels_dbm))]
+    return f"0 0 {pairs}", t_end, windows
+
+
+def rf_deck(corner, code, levels_dbm, hold, adaptive=True, probes=(), extra=""):
+    pwl, t_end, windows = rf_pwl(levels_dbm, hold)
+    saves = ["v(src)", "v(rf_in)", "v(rf_out)", "i(vcc)"] + [f"v({p})" for p in probes]
+    deck = corner.deck_head("* pa60 rf transient")
+    deck += f"""
+vcc vcc 0 {{vdd}}
+vsrc src 0 pwl({pwl})
+rsrc src rf_in {SOURCE_OHMS}
+rload rf_out 0 {LOAD_OHMS}
+{code_sources(code)}
+vadaptive adaptive_en 0 {"{vdd}" if adaptive else "0"}
+vtrim trim_en 0 0
+rref trim_ref 0 1meg
+ctrim trim_high 0 2f
+xdut rf_in rf_out vcc 0 code0 code1 code2 code3 code4 adaptive_en trim_en trim_ref trim_high pa60
+{extra}
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+tran 0.5p {t_end:.4e}
+wrdata rf.txt {" ".join(saves)}
+.endc
+.end
+"""
+    return deck, windows, ["src", "rf_in", "rf_out", "ivcc"] + list(probes)
+
+
+def measure_window(data, t_end, periods, probes=()):
+    """Fundamental powers and phases over whole periods ending at t_end."""
+    t = data["x"]
+    src_amp, src_phase = harmonic(t, data["src"], F0, t_end, periods)
+    out_amp, out_phase = harmonic(t, data["rf_out"], F0, t_end, periods)
+    pin = power_dbm(src_amp / 2, SOURCE_OHMS)
+    pout = power_dbm(out_amp, LOAD_OHMS)
+    mask = (t >= t_end - periods / F0) & (t <= t_end)
+    supply = -np.trapz(data["ivcc"][mask], t[mask]) / (t[mask][-1] - t[mask][0])
+    result = {
+        "pin_dbm": pin,
+        "pout_dbm": pout,
+        "gain_db": pout - pin,
+        "phase_deg": wrap_degrees(out_phase - src_phase),
+        "idc_ma": supply * 1e3,
+    }
+    for probe in probes:
+        amp, phase = harmonic(t, data[probe], F0, t_end, periods)
+        result[f"{probe}_amp"] = amp
+        result[f"{probe}_phase"] = phase
+    return result
+
+
+def run_levels(corner, code, levels_dbm, name, hold=0.6e-9, periods=24, adaptive=True, probes=()):
+    deck, windows, columns = rf_deck(corner, code, levels_dbm, hold, adaptive, probes)
+    corner.run(deck, name)
+    data = spice.read_wrdata(corner.workdir / "rf.txt", columns)
+    results = [measure_window(data, t_end, periods, probes) for t_end in windows]
+    for r in results:
+        r["pdc_mw"] = r["idc_ma"] * corner.vdd
+    return results
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        if value is None or not math.isfinite(value):
+            raise SystemExit(f"figure {name} is not a number")
+        print(f"{name} = {value:.6g}")

@@ -1,0 +1,61 @@
+Bias trim
+=========
+
+The output pair's quiescent current is trimmed at test by a successive-approximation search of the
+DAC code. A replica of the output pair on vb_out is compared with a current that the tester forces,
+and the logic ``pa60_trim`` keeps each code bit for which the replica current stays at or below it.
+
+Replica comparator
+------------------
+
+The replica is 16 npn13G2 instances of Nx = 1, each with a 200 ohm rppd ballast, so it has half the
+emitter area of the output arrays and draws about 4 mA at target. Its collectors are the trim_ref
+pin. A 100 ohm rppd from vcc to the pin carries the difference between the forced current and the
+replica current, so the pin sits at vcc when the two are equal and moves by about 8 mV for each
+code step. The replica collector is therefore within a few millivolts of the output collectors at
+the decision, and its Vce matches theirs.
+
+A common-gate PMOS pair (240 um2 each) compares the pin with a node that a matched 100 ohm resistor
+drops by the pair's own bias current, so the bias current drawn from the pin cancels. A cascoded
+NMOS mirror (240 um2 each), a second gain stage and two inverters drive trim_high, which is high
+when the replica current exceeds the forced current.
+
+trim_en powers the replica (through a PMOS switch in the replica base line) and the comparator.
+With trim_en low both draw no current, trim_high is held low, and a base-current sampler sinks from
+vb_out a copy of the replica's base current, so the load on vb_out is the same in both modes. The
+sampler is one replica instance whose base is held at vb_out by a small amplifier while a PMOS
+supplies its base current, and a 16 to 1 mirror copies that current.
+
+Tester procedure
+----------------
+
+Production trim runs at 27 C and 1.2 V with no RF input.
+
+1. Force trim_ref as a current of (8.0 mA + 80 uA) / 2 = 4.04 mA sourced into the pin. The pin
+   sits within about 50 mV of vcc near the decision and up to 0.15 V either side of it during the
+   first trials. Before trim_en rises, the forced current flows through the 100 ohm resistor into
+   vcc and the pin sits about 0.4 V above vcc, so the source compliance must reach vcc + 0.5 V.
+2. Raise trim_start. The logic powers the replica for four clocks, then decides one bit every four
+   clocks, so trim_done rises 24 clocks after the synchronized start.
+3. Reject the part if trim_range is high, and fuse code[4:0].
+4. Stop forcing trim_ref.
+
+Logic
+-----
+
+========== ========= ==============================================================
+port       direction description
+========== ========= ==============================================================
+clk        input     tester clock (10 MHz in the benches)
+rst_n      input     asynchronous reset, active low; code returns to 16
+trim_start input     a synchronized rising edge starts a search; ignored during one
+trim_high  input     comparator result, through a two-flop synchronizer
+code[4:0]  output    DAC code
+trim_en    output    high during the search
+trim_done  output    high from the end of a search until the next start or reset
+trim_range output    the search ended at code 0 or 31
+========== ========= ==============================================================
+
+Each bit takes four clocks: the trial code is applied, two clocks let the DAC, the bias node and
+the comparator settle, and the decision is taken on the value that the synchronizer captured two
+clocks after the code change.
