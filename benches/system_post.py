@@ -7,6 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from pa60meas.fourier import MeasurementError, harmonic, power_dbm  # noqa: E402
 from pa60meas.spice import read_wrdata  # noqa: E402
+from pa60meas.trim import first_rise, read_code  # noqa: E402
 
 F0 = 60e9
 RF_START = 3.3e-6
@@ -19,13 +20,12 @@ data = read_wrdata(run / "system.txt", columns)
 t = data["x"]
 
 # trim must have finished before the rf window
-high = data["done"] > VDD_LOGIC / 2
-if not high.any():
+t_done = first_rise(t, data["done"], VDD_LOGIC / 2)
+if t_done is None:
     raise MeasurementError("trim_done never rose")
-t_done = t[high.argmax()]
-if t_done > RF_START or not high[t >= t_done].all():
+if t_done > RF_START or not (data["done"][t > t_done] > VDD_LOGIC / 2).all():
     raise MeasurementError(f"trim_done rose at {t_done * 1e6:.3f} us, after the rf start, or fell again")
-code = sum(int(data[f"code{bit}"][-1] > VDD_LOGIC / 2) << bit for bit in range(5))
+code = read_code([data[f"code{bit}"][-1] for bit in range(5)], VDD_LOGIC)
 print(f"trim_done at {t_done * 1e6:.3f} us, code {code}, trim_range {int(data['range'][-1] > VDD_LOGIC / 2)}")
 
 t_end = t[-1]

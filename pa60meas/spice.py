@@ -45,6 +45,9 @@ def read_wrdata(path, columns):
         raise MeasurementError(f"unreadable data file {path}: {error}") from None
     if data.shape[0] < 2 or data.shape[1] != 2 * len(columns):
         raise MeasurementError(f"{path} has shape {data.shape}, expected {2 * len(columns)} columns")
+    # a breakpoint can be written twice at one time; the later row holds the accepted point
+    repeated = np.diff(data[:, 0]) == 0
+    data = data[np.concatenate((~repeated, [True]))]
     out = {"x": data[:, 0]}
     for i, name in enumerate(columns):
         out[name] = data[:, 2 * i + 1]

@@ -175,6 +175,9 @@ def test_read_wrdata(tmp_path):
         read_wrdata(path, ["a"])
     with pytest.raises(MeasurementError):
         read_wrdata(tmp_path / "none.txt", ["a"])
+    path.write_text("0 1 0 2\n1e-12 3 1e-12 4\n1e-12 5 1e-12 6\n2e-12 7 2e-12 8\n")
+    data = read_wrdata(path, ["a", "b"])
+    assert list(data["x"]) == [0, 1e-12, 2e-12] and list(data["a"]) == [1, 5, 7]
     path.write_text("0 1 0 x\n")
     with pytest.raises(MeasurementError):
         read_wrdata(path, ["a", "b"])
