@@ -30,12 +30,13 @@ def trim_deck_head(corner, title, temp=TRIM_TEMP, vdd=TRIM_VDD):
                       f".include {TOP}"]) + "\n"
 
 
-def tester_lines(trim_ref=TRIM_REF):
+def tester_lines(trim_ref=TRIM_REF, adaptive=True):
+    level = "{vdd}" if adaptive else "0"
     return f"""
 vcc vcc 0 {{vdd}}
 rin rf_in 0 50
 rout rf_out 0 50
-vadaptive adaptive_src 0 {{vdd}}
+vadaptive adaptive_src 0 {level}
 radaptive adaptive_src adaptive_en 1k
 
 * tester reference current, sourced into the pin
@@ -55,9 +56,9 @@ def compile_logic(workdir):
     return image.name
 
 
-def search_deck(corner, image, trim_ref=TRIM_REF):
+def search_deck(corner, image, trim_ref=TRIM_REF, adaptive=True):
     deck = trim_deck_head(corner, "* pa60 trim search with the logic in d_cosim")
-    deck += tester_lines(trim_ref)
+    deck += tester_lines(trim_ref, adaptive)
     deck += f"""
 * tester clock, reset and start through 50 ohm with 2 ns edges
 vclock clock_src 0 pulse(0 {{vdd}} 50n 2n 2n {CLOCK_PERIOD / 2 - 2e-9:.4g} {CLOCK_PERIOD:.4g})
@@ -121,19 +122,19 @@ def read_search(path, vdd=TRIM_VDD):
     }
 
 
-def search_details(corner, name="trim_search", trim_ref=TRIM_REF):
+def search_details(corner, name="trim_search", trim_ref=TRIM_REF, adaptive=True):
     """Trim search at 27 C and 1.2 V on the corner's process, with the output current after it."""
     workdir = Path(corner.workdir)
     image = compile_logic(workdir)
-    corner.run(search_deck(corner, image, trim_ref), name)
+    corner.run(search_deck(corner, image, trim_ref, adaptive), name)
     result = read_search(workdir / "search.txt")
     print(f"trim search ended at code {result['code']} at {result['t_done'] * 1e6:.3f} us,"
           f" trim_range {int(result['range'])}, output pair {result['iq'] * 1e3:.4f} mA after it")
     return result
 
 
-def search(corner, name="trim_search", trim_ref=TRIM_REF):
-    return search_details(corner, name, trim_ref)["code"]
+def search(corner, name="trim_search", trim_ref=TRIM_REF, adaptive=True):
+    return search_details(corner, name, trim_ref, adaptive)["code"]
 
 
 PHASE = 600e-9
