@@ -64,7 +64,8 @@ def code_sources(code, vdd_expr="{vdd}"):
     lines = []
     for bit in range(5):
         level = vdd_expr if (code >> bit) & 1 else "0"
-        lines.append(f"vcode{bit} code{bit} 0 {level}")
+        lines.append(f"vcode{bit} drive{bit} 0 {level}")
+        lines.append(f"rcode{bit} drive{bit} code{bit} 200")
     return "\n".join(lines)
 
 
@@ -92,31 +93,41 @@ def rf_pwl(levels_dbm, hold, ramp=100e-12, start=100e-12, points_per_period=16):
     return f"0 0 {pairs}", t_end, windows
 
 
+def fixture(corner, code, adaptive=True):
+    """Supply, code pins, mode pins and the dut, with rf_in and rf_out left to the bench."""
+    return f"""
+vcc vcc 0 {{vdd}}
+{code_sources(code)}
+vadaptive adaptive_src 0 {"{vdd}" if adaptive else "0"}
+radaptive adaptive_src adaptive_en 1k
+vtrim trim_src 0 0
+rtrim trim_src trim_en 200
+rref trim_ref 0 1meg
+chigh trim_high 0 50f
+xdut rf_in rf_out vcc 0 code0 code1 code2 code3 code4 adaptive_en trim_en trim_ref trim_high pa60
+"""
+
+
 def rf_deck(corner, code, levels_dbm, hold, adaptive=True, probes=(), extra=""):
     pwl, t_end, windows = rf_pwl(levels_dbm, hold)
-    saves = ["v(src)", "v(rf_in)", "v(rf_out)", "i(vcc)"] + [f"v({p})" for p in probes]
+    saves = ["v(src)", "v(rf_out)", "i(vcc)"] + [f"v({p})" for p in probes]
     deck = corner.deck_head("* pa60 rf transient")
+    deck += fixture(corner, code, adaptive)
     deck += f"""
-vcc vcc 0 {{vdd}}
 vsrc src 0 pwl({pwl})
 rsrc src rf_in {SOURCE_OHMS}
 rload rf_out 0 {LOAD_OHMS}
-{code_sources(code)}
-vadaptive adaptive_en 0 {"{vdd}" if adaptive else "0"}
-vtrim trim_en 0 0
-rref trim_ref 0 1meg
-ctrim trim_high 0 2f
-xdut rf_in rf_out vcc 0 code0 code1 code2 code3 code4 adaptive_en trim_en trim_ref trim_high pa60
 {extra}
 .control
 set num_threads=1
 option method=gear reltol=1e-4
+save {" ".join(saves)}
 tran 0.5p {t_end:.4e}
 wrdata rf.txt {" ".join(saves)}
 .endc
 .end
 """
-    return deck, windows, ["src", "rf_in", "rf_out", "ivcc"] + list(probes)
+    return deck, windows, ["src", "rf_out", "ivcc"] + list(probes)
 
 
 def measure_window(data, t_end, periods, probes=()):
@@ -127,7 +138,7 @@ def measure_window(data, t_end, periods, probes=()):
     pin = power_dbm(src_amp / 2, SOURCE_OHMS)
     pout = power_dbm(out_amp, LOAD_OHMS)
     mask = (t >= t_end - periods / F0) & (t <= t_end)
-    supply = -np.trapz(data["ivcc"][mask], t[mask]) / (t[mask][-1] - t[mask][0])
+    supply = -np.trapezoid(data["ivcc"][mask], t[mask]) / (t[mask][-1] - t[mask][0])
     result = {
         "pin_dbm": pin,
         "pout_dbm": pout,

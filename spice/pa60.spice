@@ -2,11 +2,11 @@
 
 .include pa60_core.spice
 
-* coil values, tuned with the rf stages
+* coils resonate the device and wiring capacitance at 60 ghz
 .param f_coil=60e9 q_coil=15 w_coil={2*3.14159265359*f_coil}
-.param l_in_p=120p l_in_s=90p k_in=0.75
-.param l_is_p=90p l_is_s=90p k_is=0.75
-.param l_out_p=90p l_out_s=140p k_out=0.75
+.param l_in_p=80p l_in_s=48p k_in=0.75
+.param l_is_p=55p l_is_s=55p k_is=0.75
+.param l_out_p=145p l_out_s=170p k_out=0.75
 .param k_half=0.4
 .param l_rf=15p l_return=5p l_feed=30p
 
@@ -38,7 +38,8 @@ rw mid b {w_coil*l/q_coil}
 
 * input balun, single-ended primary
 xw_in rf_in in_pad pa60_wire l={l_rf}
-xbal_in in_pad in_pct vss_core drv_b_p vb_drv_ct drv_b_n pa60_xfmr lp={l_in_p} ls={l_in_s} k={k_in} kh={k_half}
+xbal_in in_pad in_pct vss drv_b_p drv_ct drv_b_n pa60_xfmr lp={l_in_p} ls={l_in_s} k={k_in} kh={k_half}
+xr_drv_ct drv_ct vb_drv_ct vss_core rppd w=4e-6 l=0.5e-6
 xw_drv_b_p drv_b_p drv_in_p pa60_wire l={l_rf}
 xw_drv_b_n drv_b_n drv_in_n pa60_wire l={l_rf}
 xw_vb_driver vb_driver vb_drv_ct pa60_wire l={l_feed}
@@ -58,7 +59,7 @@ xdec_is_sct is_sct vss_core cap_cmim w=20e-6 l=20e-6
 * output balun, primary fed from vcc, single-ended secondary
 xw_pa_c_p pa_out_p out_p1 pa60_wire l={l_rf}
 xw_pa_c_n pa_out_n out_p2 pa60_wire l={l_rf}
-xbal_out out_p1 out_pct out_p2 out_pad out_sct vss_core pa60_xfmr lp={l_out_p} ls={l_out_s} k={k_out} kh={k_half}
+xbal_out out_p1 out_pct out_p2 out_pad out_sct vss pa60_xfmr lp={l_out_p} ls={l_out_s} k={k_out} kh={k_half}
 xw_out_feed vcc out_pct pa60_wire l={l_feed}
 xdec_out_pct out_pct vss_core cap_cmim w=30e-6 l=30e-6
 xw_out out_pad rf_out pa60_wire l={l_rf}
