@@ -16,14 +16,11 @@ F0 = 60e9
 TOP = ROOT / "spice" / "pa60.spice"
 SOURCE_OHMS = 50.0
 LOAD_OHMS = 50.0
-TRIM_TEMP = 27
-TRIM_VDD = 1.2
-MID_CODE = 16
 
-# collector and bias nets of the top level, for diagnostics
-NET_DRIVER = ("xdut.drv_p", "xdut.drv_n")
-NET_OUTPUT = ("xdut.out_p", "xdut.out_n")
-NET_BIAS = "xdut.vb_out"
+# differential nets read by the benches
+DRIVER_COLLECTORS = ("xdut.drv_out_p", "xdut.drv_out_n")
+OUTPUT_COLLECTORS = ("xdut.pa_out_p", "xdut.pa_out_n")
+OUTPUT_EMITTERS = ("xdut.xcore.xoutput.ep1", "xdut.xcore.xoutput.en1")
 
 
 class Corner:
@@ -108,16 +105,16 @@ xdut rf_in rf_out vcc 0 code0 code1 code2 code3 code4 adaptive_en trim_en trim_r
 """
 
 
-def rf_deck(corner, code, levels_dbm, hold, adaptive=True, probes=(), extra=""):
+def rf_deck(corner, code, levels_dbm, hold, adaptive=True, nodes=()):
     pwl, t_end, windows = rf_pwl(levels_dbm, hold)
-    saves = ["v(src)", "v(rf_out)", "i(vcc)"] + [f"v({p})" for p in probes]
+    saves = ["v(src)", "v(rf_out)", "i(vcc)"] + [f"v({node})" for node in nodes]
     deck = corner.deck_head("* pa60 rf transient")
     deck += fixture(corner, code, adaptive)
     deck += f"""
 vsrc src 0 pwl({pwl})
 rsrc src rf_in {SOURCE_OHMS}
 rload rf_out 0 {LOAD_OHMS}
-{extra}
+
 .control
 set num_threads=1
 option method=gear reltol=1e-4
@@ -127,39 +124,54 @@ wrdata rf.txt {" ".join(saves)}
 .endc
 .end
 """
-    return deck, windows, ["src", "rf_out", "ivcc"] + list(probes)
+    return deck, windows, ["src", "rf_out", "ivcc"] + list(nodes)
 
 
-def measure_window(data, t_end, periods, probes=()):
-    """Fundamental powers and phases over whole periods ending at t_end."""
+def measure_window(data, t_end, periods, differential=None, peak=None):
+    """Fundamental powers, gain and phase over whole periods ending at t_end.
+
+    differential: dict of name to a node pair, read as the pair's fundamental
+    against the source in dB; peak: dict of name to a node pair, read as the
+    largest difference of the pair over the window.
+    """
     t = data["x"]
     src_amp, src_phase = harmonic(t, data["src"], F0, t_end, periods)
     out_amp, out_phase = harmonic(t, data["rf_out"], F0, t_end, periods)
     pin = power_dbm(src_amp / 2, SOURCE_OHMS)
     pout = power_dbm(out_amp, LOAD_OHMS)
     mask = (t >= t_end - periods / F0) & (t <= t_end)
+    if mask.sum() < 3:
+        raise MeasurementError(f"fewer than 3 samples in the window ending at {t_end:.4g} s")
     supply = -np.trapezoid(data["ivcc"][mask], t[mask]) / (t[mask][-1] - t[mask][0])
     result = {
         "pin_dbm": pin,
         "pout_dbm": pout,
         "gain_db": pout - pin,
         "phase_deg": wrap_degrees(out_phase - src_phase),
-        "idc_ma": supply * 1e3,
+        "idc_a": supply,
     }
-    for probe in probes:
-        amp, phase = harmonic(t, data[probe], F0, t_end, periods)
-        result[f"{probe}_amp"] = amp
-        result[f"{probe}_phase"] = phase
+    for name, (plus, minus) in (differential or {}).items():
+        amp, _ = harmonic(t, data[plus] - data[minus], F0, t_end, periods)
+        result[name] = 20 * math.log10(amp / src_amp)
+    for name, (high, low) in (peak or {}).items():
+        result[name] = float(np.max(data[high][mask] - data[low][mask]))
     return result
 
 
-def run_levels(corner, code, levels_dbm, name, hold=0.6e-9, periods=24, adaptive=True, probes=()):
-    deck, windows, columns = rf_deck(corner, code, levels_dbm, hold, adaptive, probes)
+def run_levels(corner, code, levels_dbm, name, hold=0.5e-9, periods=18, adaptive=True,
+               differential=None, peak=None):
+    """One transient through the input levels; a measurement at the end of each hold."""
+    nodes = []
+    for pair in list((differential or {}).values()) + list((peak or {}).values()):
+        nodes += [node for node in pair if node not in nodes]
+    deck, windows, columns = rf_deck(corner, code, levels_dbm, hold, adaptive, nodes)
     corner.run(deck, name)
     data = spice.read_wrdata(corner.workdir / "rf.txt", columns)
-    results = [measure_window(data, t_end, periods, probes) for t_end in windows]
-    for r in results:
-        r["pdc_mw"] = r["idc_ma"] * corner.vdd
+    results = []
+    for t_end in windows:
+        result = measure_window(data, t_end, periods, differential, peak)
+        result["pdc_w"] = result["idc_a"] * corner.vdd
+        results.append(result)
     return results
 
 

@@ -67,11 +67,11 @@ T {bias feed to the balun centre tap, drops little base current} 230 650 0 0 0.2
 C {sg13g2_pr/cap_cmim.sym} 400 700 0 0 {name=CNP model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 400 670 0 0 {name=l39 lab=in_p}
 C {lab_pin.sym} 400 730 0 0 {name=l40 lab=out_n}
-T {cancels cbc of the n array} 430 650 0 0 0.2 0.2 {}
+T {31 ff, cancels cbc of the n array and its wiring} 430 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 700 0 0 {name=CNN model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 670 0 0 {name=l41 lab=in_n}
 C {lab_pin.sym} 600 730 0 0 {name=l42 lab=out_p}
-T {cancels cbc of the p array} 630 650 0 0 0.2 0.2 {}
+T {31 ff, cancels cbc of the p array and its wiring} 630 650 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 1000 0 0 {name=CWOP model=cparasitic C=8f spiceprefix=X}
 C {lab_pin.sym} 0 970 0 0 {name=l43 lab=out_p}
 C {lab_pin.sym} 0 1030 0 0 {name=l44 lab=vss}
@@ -86,3 +86,7 @@ T {base wiring from the balun} 430 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 600 1000 0 0 {name=CWIN model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 600 970 0 0 {name=l49 lab=in_n}
 C {lab_pin.sym} 600 1030 0 0 {name=l50 lab=vss}
+C {sg13g2_pr/rppd.sym} 800 700 0 0 {name=RSH w=2e-6 l=0.96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 670 0 0 {name=l51 lab=in_p}
+C {lab_pin.sym} 800 730 0 0 {name=l52 lab=in_n}
+T {160 ohm across the bases, sets the input q and about 24 db of gain} 830 650 0 0 0.2 0.2 {}

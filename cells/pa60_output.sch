@@ -213,3 +213,7 @@ T {base wiring from the interstage} 830 850 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1000 900 0 0 {name=CWIN model=cparasitic C=8f spiceprefix=X}
 C {lab_pin.sym} 1000 870 0 0 {name=l139 lab=in_n}
 C {lab_pin.sym} 1000 930 0 0 {name=l140 lab=vss}
+C {sg13g2_pr/rppd.sym} 1200 900 0 0 {name=RSH w=2e-6 l=0.96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 870 0 0 {name=l141 lab=in_p}
+C {lab_pin.sym} 1200 930 0 0 {name=l142 lab=in_n}
+T {160 ohm across the bases, damps the interstage} 1230 850 0 0 0.2 0.2 {}

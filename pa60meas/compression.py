@@ -1,19 +1,32 @@
+import math
+
 from .fourier import MeasurementError
 
 
-def one_db_point(gain_at, pin_low, pin_high, small_signal_gain, tolerance=0.02, max_steps=12):
+def one_db_point(gain_at, pin_low, pin_high, small_signal_gain, tolerance=0.02, max_steps=12, known=None):
     """Input power where gain_at(pin) is 1 dB below the small-signal gain.
 
     gain_at returns (gain_db, pout_dbm). The bracket must hold the point:
-    less than 1 dB of compression at pin_low and more at pin_high.
-    Returns (pin_dbm, pout_dbm, steps).
+    less than 1 dB of compression at pin_low and more at pin_high. known
+    gives the gains at the two ends, (gain_low, gain_high), when a sweep has
+    already measured them. Returns (pin_dbm, pout_dbm, steps).
     """
+    if not (math.isfinite(small_signal_gain) and math.isfinite(pin_low) and math.isfinite(pin_high)):
+        raise MeasurementError("small-signal gain and bracket must be finite")
+    if not pin_low < pin_high:
+        raise MeasurementError(f"bracket {pin_low}..{pin_high} dBm is empty")
+
     def drop(pin):
         gain, pout = gain_at(pin)
+        if not (math.isfinite(gain) and math.isfinite(pout)):
+            raise MeasurementError(f"gain at {pin:.2f} dBm input is not a number")
         return small_signal_gain - gain, pout
 
-    drop_low, pout_low = drop(pin_low)
-    drop_high, pout_high = drop(pin_high)
+    if known is None:
+        drop_low, _ = drop(pin_low)
+        drop_high, _ = drop(pin_high)
+    else:
+        drop_low, drop_high = (small_signal_gain - gain for gain in known)
     if not drop_low < 1.0:
         raise MeasurementError(f"already {drop_low:.2f} dB compressed at {pin_low} dBm input")
     if not drop_high > 1.0:

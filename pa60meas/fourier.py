@@ -26,7 +26,7 @@ def harmonic(t, v, freq, t_end, periods, harmonic_number=1, points_per_period=64
     fundamental of a periodic signal leaks into no other bin.
     """
     t, v = _check_trace(t, v)
-    if freq <= 0 or periods < 1:
+    if not (freq > 0 and periods >= 1):
         raise MeasurementError("frequency and period count must be positive")
     t_start = t_end - periods / freq
     if t_start < t[0] - 1e-18 or t_end > t[-1] + 1e-18:
@@ -42,8 +42,8 @@ def harmonic(t, v, freq, t_end, periods, harmonic_number=1, points_per_period=64
 
 def power_dbm(amplitude, resistance=50.0):
     """Power of a sine of this peak amplitude into a resistor, in dBm."""
-    if amplitude <= 0:
-        raise MeasurementError("amplitude must be positive")
+    if not (amplitude > 0 and np.isfinite(amplitude)):
+        raise MeasurementError(f"amplitude {amplitude} is not a positive number")
     return float(10 * np.log10(amplitude ** 2 / (2 * resistance) / 1e-3))
 
 
