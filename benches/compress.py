@@ -1,0 +1,98 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from rfbench import DRIVER_COLLECTORS, Corner, print_figures, run_levels  # noqa: E402
+from trim_search import MeasurementError, search  # noqa: E402
+from pa60meas.compression import one_db_point  # noqa: E402
+
+SMALL_SIGNAL_DBM = -40.0
+SWEEP_DBM = [-34.0, -28.0, -22.0, -16.0, -10.0, -4.0]
+HOLD = 0.45e-9
+PERIODS = 12
+APPROACH_DB = 3.0
+TOLERANCE_DB = 0.05
+MAX_STEPS = 6
+DRIVER = {"driver_db": DRIVER_COLLECTORS}
+
+
+def bracket_from_above(gain_at, center, small_signal_gain, half_width=1.0, shifts=3):
+    low, high = center - half_width, center + half_width
+    gain_low, gain_high = gain_at(low)[0], gain_at(high)[0]
+    for _ in range(shifts):
+        if small_signal_gain - gain_low >= 1.0:
+            low, high, gain_high = low - 2 * half_width, low, gain_low
+            gain_low = gain_at(low)[0]
+        elif small_signal_gain - gain_high <= 1.0:
+            low, high, gain_low = high, high + 2 * half_width, gain_high
+            gain_high = gain_at(high)[0]
+        else:
+            return low, high, (gain_low, gain_high)
+    raise MeasurementError(f"no bracket of the 1 dB point from above near {center:.2f} dBm")
+
+
+def main():
+    corner = Corner()
+    code = search(corner)
+
+    # small-signal gain and a coarse bracket, sweeping up
+    sweep = run_levels(corner, code, [SMALL_SIGNAL_DBM] + SWEEP_DBM, "compress_sweep", HOLD, PERIODS,
+                       differential=DRIVER)
+    small = sweep[0]
+    print("requested dBm, input dBm, output dBm, gain dB, phase deg, supply mA")
+    for level, result in zip([SMALL_SIGNAL_DBM] + SWEEP_DBM, sweep):
+        print(f"{level:6.1f} {result['pin_dbm']:7.2f} {result['pout_dbm']:7.2f} {result['gain_db']:7.2f}"
+              f" {result['phase_deg']:8.2f} {result['idc_a'] * 1e3:7.2f}")
+    compressed = [k for k, result in enumerate(sweep) if k and small["gain_db"] - result["gain_db"] > 1.0]
+    if not compressed or compressed[0] < 2:
+        raise MeasurementError("the sweep does not bracket the 1 dB point")
+    high = compressed[0]
+    bracket = (([SMALL_SIGNAL_DBM] + SWEEP_DBM)[high - 1], ([SMALL_SIGNAL_DBM] + SWEEP_DBM)[high])
+    bracket_gains = (sweep[high - 1]["gain_db"], sweep[high]["gain_db"])
+
+    # the 1 dB point, reached from below and then from above
+    points = {}
+    for direction, approach in (("up", -APPROACH_DB), ("down", APPROACH_DB)):
+        trials = {}
+
+        def gain_at(level):
+            name = f"compress_{direction}{len(trials)}"
+            result = run_levels(corner, code, [level + approach, level], name, HOLD, PERIODS, differential=DRIVER)[1]
+            trials[level] = result
+            print(f"{direction}: {level:.3f} dBm requested, gain {result['gain_db']:.3f} dB,"
+                  f" output {result['pout_dbm']:.3f} dBm")
+            return result["gain_db"], result["pout_dbm"]
+
+        if direction == "up":
+            low, high, known = *bracket, bracket_gains
+        else:
+            # the device stays warmer after a higher level, so the bracket is measured again from above
+            low, high, known = bracket_from_above(gain_at, points["up"]["level"], small["gain_db"])
+        level, _, steps = one_db_point(gain_at, low, high, small["gain_db"], TOLERANCE_DB, MAX_STEPS, known)
+        points[direction] = dict(trials[level], level=level)
+        print(f"{direction}: 1 dB point at {trials[level]['pin_dbm']:.3f} dBm input,"
+              f" {trials[level]['pout_dbm']:.3f} dBm output after {steps} steps")
+
+    up, down = points["up"], points["down"]
+    driver_drop = small["driver_db"] - up["driver_db"]
+    print(f"small-signal gain {small['gain_db']:.3f} dB at {small['pin_dbm']:.2f} dBm input")
+    print(f"driver gain {small['driver_db']:.2f} dB small-signal, {up['driver_db']:.2f} dB at the 1 dB point")
+    print(f"supply {up['idc_a'] * 1e3:.2f} mA at the 1 dB point")
+    print(f"simulation cpu {corner.cpu_seconds:.1f} s")
+    print_figures({
+        "op1db_dbm": min(up["pout_dbm"], down["pout_dbm"]),
+        "op1db_up_dbm": up["pout_dbm"],
+        "op1db_down_dbm": down["pout_dbm"],
+        "updown_db": up["pout_dbm"] - down["pout_dbm"],
+        "ip1db_dbm": up["pin_dbm"],
+        "driver_drop_db": driver_drop,
+        "code": code,
+    })
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        raise SystemExit(str(error)) from None

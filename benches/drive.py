@@ -1,0 +1,67 @@
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from rfbench import OUTPUT_COLLECTORS, OUTPUT_EMITTERS, Corner, print_figures, run_levels  # noqa: E402
+from trim_search import MeasurementError, search  # noqa: E402
+from pa60meas.fourier import wrap_degrees  # noqa: E402
+
+SMALL_SIGNAL_DBM = -40.0
+REFERENCE_DBM = -20.0
+TARGET_DBM = 6.0
+HOLD = 0.45e-9
+PERIODS = 12
+APPROACH_DB = 3.0
+TOLERANCE_DB = 0.05
+MAX_STEPS = 5
+VCE = {"vce_p": (OUTPUT_COLLECTORS[0], OUTPUT_EMITTERS[0]), "vce_n": (OUTPUT_COLLECTORS[1], OUTPUT_EMITTERS[1])}
+
+
+def main():
+    corner = Corner()
+    code = search(corner)
+
+    small, reference = run_levels(corner, code, [SMALL_SIGNAL_DBM, REFERENCE_DBM], "drive_reference", HOLD, PERIODS)
+    print(f"small-signal gain {small['gain_db']:.3f} dB, at {REFERENCE_DBM:.0f} dBm input"
+          f" {reference['gain_db']:.3f} dB and {reference['phase_deg']:.2f} deg")
+
+    # secant on output power, each level reached from 3 dB below
+    trials = []
+    level = TARGET_DBM - reference["gain_db"]
+    for step in range(MAX_STEPS):
+        result = run_levels(corner, code, [level - APPROACH_DB, level], f"drive{step}", HOLD, PERIODS, peak=VCE)[1]
+        trials.append((level, result))
+        print(f"requested {level:.3f} dBm: input {result['pin_dbm']:.3f} dBm, output {result['pout_dbm']:.3f} dBm")
+        if abs(result["pout_dbm"] - TARGET_DBM) <= TOLERANCE_DB:
+            break
+        if len(trials) > 1:
+            (l0, r0), (l1, r1) = trials[-2], trials[-1]
+            slope = (r1["pout_dbm"] - r0["pout_dbm"]) / (l1 - l0)
+            slope = slope if slope > 0.1 else 0.1
+        else:
+            slope = 1.0
+        level += (TARGET_DBM - result["pout_dbm"]) / slope
+    else:
+        raise MeasurementError(f"output stayed {result['pout_dbm']:.2f} dBm after {MAX_STEPS} steps, not {TARGET_DBM}")
+
+    pout_w = 1e-3 * 10 ** (result["pout_dbm"] / 10)
+    pin_w = 1e-3 * 10 ** (result["pin_dbm"] / 10)
+    pae = 100 * (pout_w - pin_w) / result["pdc_w"]
+    print(f"supply {result['idc_a'] * 1e3:.2f} mA, dc power {result['pdc_w'] * 1e3:.2f} mW at {TARGET_DBM:.0f} dBm out")
+    print(f"simulation cpu {corner.cpu_seconds:.1f} s")
+    print_figures({
+        "gain_drop_db": small["gain_db"] - result["gain_db"],
+        "ampm_deg": wrap_degrees(result["phase_deg"] - reference["phase_deg"]),
+        "pae_pct": pae,
+        "vce_peak_v": max(result["vce_p"], result["vce_n"]),
+        "pout_dbm": result["pout_dbm"],
+        "code": code,
+    })
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        raise SystemExit(str(error)) from None
