@@ -32,24 +32,23 @@ def bracket_from_above(gain_at, center, small_signal_gain, half_width=1.0, shift
     raise MeasurementError(f"no bracket of the 1 dB point from above near {center:.2f} dBm")
 
 
-def main():
-    corner = Corner()
-    code = search(corner)
+def compression(corner, code, adaptive=True, tag="compress"):
+    """Small-signal gain and the 1 dB point reached from below and from above."""
+    levels = [SMALL_SIGNAL_DBM] + SWEEP_DBM
 
     # small-signal gain and a coarse bracket, sweeping up
-    sweep = run_levels(corner, code, [SMALL_SIGNAL_DBM] + SWEEP_DBM, "compress_sweep", HOLD, PERIODS,
-                       differential=DRIVER)
+    sweep = run_levels(corner, code, levels, f"{tag}_sweep", HOLD, PERIODS, adaptive=adaptive, differential=DRIVER)
     small = sweep[0]
-    print("requested dBm, input dBm, output dBm, gain dB, phase deg, supply mA")
-    for level, result in zip([SMALL_SIGNAL_DBM] + SWEEP_DBM, sweep):
+    print(f"{tag}: requested dBm, input dBm, output dBm, gain dB, phase deg, supply mA")
+    for level, result in zip(levels, sweep):
         print(f"{level:6.1f} {result['pin_dbm']:7.2f} {result['pout_dbm']:7.2f} {result['gain_db']:7.2f}"
               f" {result['phase_deg']:8.2f} {result['idc_a'] * 1e3:7.2f}")
     compressed = [k for k, result in enumerate(sweep) if k and small["gain_db"] - result["gain_db"] > 1.0]
     if not compressed or compressed[0] < 2:
-        raise MeasurementError("the sweep does not bracket the 1 dB point")
+        raise MeasurementError(f"{tag}: the sweep does not bracket the 1 dB point")
     high = compressed[0]
-    bracket = (([SMALL_SIGNAL_DBM] + SWEEP_DBM)[high - 1], ([SMALL_SIGNAL_DBM] + SWEEP_DBM)[high])
-    bracket_gains = (sweep[high - 1]["gain_db"], sweep[high]["gain_db"])
+    bracket = (levels[high - 1], levels[high])
+    known = (sweep[high - 1]["gain_db"], sweep[high]["gain_db"])
 
     # the 1 dB point, reached from below and then from above
     points = {}
@@ -57,24 +56,24 @@ def main():
         trials = {}
 
         def gain_at(level):
-            name = f"compress_{direction}{len(trials)}"
-            result = run_levels(corner, code, [level + approach, level], name, HOLD, PERIODS, differential=DRIVER)[1]
+            name = f"{tag}_{direction}{len(trials)}"
+            result = run_levels(corner, code, [level + approach, level], name, HOLD, PERIODS, adaptive=adaptive,
+                                differential=DRIVER)[1]
             trials[level] = result
-            print(f"{direction}: {level:.3f} dBm requested, gain {result['gain_db']:.3f} dB,"
-                  f" output {result['pout_dbm']:.3f} dBm")
             return result["gain_db"], result["pout_dbm"]
 
-        if direction == "up":
-            low, high, known = *bracket, bracket_gains
-        else:
-            # the device stays warmer after a higher level, so the bracket is measured again from above
-            low, high, known = bracket_from_above(gain_at, points["up"]["level"], small["gain_db"])
-        level, _, steps = one_db_point(gain_at, low, high, small["gain_db"], TOLERANCE_DB, MAX_STEPS, known)
-        points[direction] = dict(trials[level], level=level)
-        print(f"{direction}: 1 dB point at {trials[level]['pin_dbm']:.3f} dBm input,"
+        level, _, steps = one_db_point(gain_at, *bracket, small["gain_db"], TOLERANCE_DB, MAX_STEPS, known)
+        points[direction] = trials[level]
+        print(f"{tag} {direction}: 1 dB point at {trials[level]['pin_dbm']:.3f} dBm input,"
               f" {trials[level]['pout_dbm']:.3f} dBm output after {steps} steps")
+    return small, points["up"], points["down"]
 
-    up, down = points["up"], points["down"]
+
+def main():
+    corner = Corner()
+    code = search(corner)
+    small, up, down = compression(corner, code)
+
     driver_drop = small["driver_db"] - up["driver_db"]
     print(f"small-signal gain {small['gain_db']:.3f} dB at {small['pin_dbm']:.2f} dBm input")
     print(f"driver gain {small['driver_db']:.2f} dB small-signal, {up['driver_db']:.2f} dB at the 1 dB point")
@@ -89,7 +88,6 @@ def main():
         "driver_drop_db": driver_drop,
         "code": code,
     })
-
 
 if __name__ == "__main__":
     try:
