@@ -90,6 +90,45 @@ def test_one_db_point_bad_bracket_fails():
         one_db_point(rapp_gain, 0, 5, 20.0)
 
 
+def test_one_db_point_uses_known_bracket():
+    calls = []
+
+    def counted(pin):
+        calls.append(pin)
+        return rapp_gain(pin)
+
+    known = (rapp_gain(-30)[0], rapp_gain(0)[0])
+    pin, pout, _ = one_db_point(counted, -30, 0, 20.0, tolerance=0.005, known=known)
+    assert -30 not in calls and 0 not in calls
+    assert pin == pytest.approx(one_db_point(rapp_gain, -30, 0, 20.0, tolerance=0.005)[0], abs=0.05)
+
+
+def test_one_db_point_known_bracket_in_wrong_order_fails():
+    known = (rapp_gain(0)[0], rapp_gain(-30)[0])
+    with pytest.raises(MeasurementError):
+        one_db_point(rapp_gain, -30, 0, 20.0, known=known)
+
+
+@pytest.mark.parametrize("bad", ["nan_gain", "nan_small_signal", "empty_bracket"])
+def test_one_db_point_garbled_input_fails(bad):
+    gain_at = (lambda pin: (float("nan"), 0.0)) if bad == "nan_gain" else rapp_gain
+    small_signal = float("nan") if bad == "nan_small_signal" else 20.0
+    low, high = (0, -30) if bad == "empty_bracket" else (-30, 0)
+    with pytest.raises(MeasurementError):
+        one_db_point(gain_at, low, high, small_signal)
+
+
+def test_power_dbm_rejects_nan():
+    with pytest.raises(MeasurementError):
+        power_dbm(float("nan"))
+
+
+def test_harmonic_rejects_nan_frequency():
+    t = uneven_time(1e-9)
+    with pytest.raises(MeasurementError):
+        harmonic(t, np.cos(2 * np.pi * F0 * t), float("nan"), 1e-9, 10)
+
+
 def test_loop_gain():
     assert loop_gain(1e-6, 2e-6) == pytest.approx(0.5)
     assert loop_gain(1e-6, 5e-6) == pytest.approx(0.8)
