@@ -8,16 +8,19 @@ from trim_search import MeasurementError, search  # noqa: E402
 from pa60meas.compression import one_db_point  # noqa: E402
 
 SMALL_SIGNAL_DBM = -40.0
-SWEEP_DBM = [-34.0, -28.0, -22.0, -16.0, -10.0, -4.0]
+SWEEP_DBM = [-30.0, -24.0, -18.0, -12.0, -6.0]
 HOLD = 0.45e-9
+# the adaptive bias settles with a time constant near 0.6 ns, so each trial level is held longer
+TRIAL_HOLD = 1.0e-9
+APPROACH_HOLD = 0.3e-9
 PERIODS = 12
 APPROACH_DB = 3.0
-TOLERANCE_DB = 0.05
+TOLERANCE_DB = 0.1
 MAX_STEPS = 6
 DRIVER = {"driver_db": DRIVER_COLLECTORS}
 
 
-def bracket_from_above(gain_at, center, small_signal_gain, half_width=1.0, shifts=3):
+def bracket(gain_at, center, small_signal_gain, half_width=1.0, shifts=3):
     low, high = center - half_width, center + half_width
     gain_low, gain_high = gain_at(low)[0], gain_at(high)[0]
     for _ in range(shifts):
@@ -29,7 +32,7 @@ def bracket_from_above(gain_at, center, small_signal_gain, half_width=1.0, shift
             gain_high = gain_at(high)[0]
         else:
             return low, high, (gain_low, gain_high)
-    raise MeasurementError(f"no bracket of the 1 dB point from above near {center:.2f} dBm")
+    raise MeasurementError(f"no bracket of the 1 dB point near {center:.2f} dBm")
 
 
 def main():
@@ -48,8 +51,9 @@ def main():
     if not compressed or compressed[0] < 2:
         raise MeasurementError("the sweep does not bracket the 1 dB point")
     high = compressed[0]
-    bracket = (([SMALL_SIGNAL_DBM] + SWEEP_DBM)[high - 1], ([SMALL_SIGNAL_DBM] + SWEEP_DBM)[high])
-    bracket_gains = (sweep[high - 1]["gain_db"], sweep[high]["gain_db"])
+    levels = [SMALL_SIGNAL_DBM] + SWEEP_DBM
+    drops = [small["gain_db"] - sweep[k]["gain_db"] for k in (high - 1, high)]
+    estimate = levels[high - 1] + (1.0 - drops[0]) * (levels[high] - levels[high - 1]) / (drops[1] - drops[0])
 
     # the 1 dB point, reached from below and then from above
     points = {}
@@ -58,17 +62,16 @@ def main():
 
         def gain_at(level):
             name = f"compress_{direction}{len(trials)}"
-            result = run_levels(corner, code, [level + approach, level], name, HOLD, PERIODS, differential=DRIVER)[1]
+            result = run_levels(corner, code, [level + approach, level], name, [APPROACH_HOLD, TRIAL_HOLD], PERIODS,
+                                differential=DRIVER)[1]
             trials[level] = result
             print(f"{direction}: {level:.3f} dBm requested, gain {result['gain_db']:.3f} dB,"
                   f" output {result['pout_dbm']:.3f} dBm")
             return result["gain_db"], result["pout_dbm"]
 
-        if direction == "up":
-            low, high, known = *bracket, bracket_gains
-        else:
-            # the device stays warmer after a higher level, so the bracket is measured again from above
-            low, high, known = bracket_from_above(gain_at, points["up"]["level"], small["gain_db"])
+        # the sweep's short holds leave the bias unsettled, so each direction measures its own bracket
+        low, high, known = bracket(gain_at, estimate if direction == "up" else points["up"]["level"],
+                                   small["gain_db"])
         level, _, steps = one_db_point(gain_at, low, high, small["gain_db"], TOLERANCE_DB, MAX_STEPS, known)
         points[direction] = dict(trials[level], level=level)
         print(f"{direction}: 1 dB point at {trials[level]['pin_dbm']:.3f} dBm input,"

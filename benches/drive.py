@@ -11,6 +11,9 @@ SMALL_SIGNAL_DBM = -40.0
 REFERENCE_DBM = -20.0
 TARGET_DBM = 6.0
 HOLD = 0.45e-9
+# the adaptive bias settles with a time constant near 0.6 ns, so the trial level is held longer
+TRIAL_HOLD = 1.0e-9
+APPROACH_HOLD = 0.3e-9
 PERIODS = 12
 APPROACH_DB = 3.0
 TOLERANCE_DB = 0.05
@@ -30,7 +33,9 @@ def main():
     trials = []
     level = TARGET_DBM - reference["gain_db"]
     for step in range(MAX_STEPS):
-        result = run_levels(corner, code, [level - APPROACH_DB, level], f"drive{step}", HOLD, PERIODS, peak=VCE)[1]
+        result = run_levels(corner, code, [level - APPROACH_DB, level], f"drive{step}", [APPROACH_HOLD, TRIAL_HOLD],
+                            PERIODS,
+                            peak=VCE)[1]
         trials.append((level, result))
         print(f"requested {level:.3f} dBm: input {result['pin_dbm']:.3f} dBm, output {result['pout_dbm']:.3f} dBm")
         if abs(result["pout_dbm"] - TARGET_DBM) <= TOLERANCE_DB:

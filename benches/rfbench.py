@@ -69,25 +69,29 @@ def code_sources(code, vdd_expr="{vdd}"):
 def rf_pwl(levels_dbm, hold, ramp=100e-12, start=100e-12, points_per_period=16):
     """PWL text of a 60 GHz source voltage stepping through available powers.
 
-    Each level is held for `hold` seconds after a linear envelope ramp, so
-    the deck's time points follow the carrier and no global step is needed.
+    Each level is held for its hold (one value for all, or one a level) after
+    a linear envelope ramp, so the deck's time points follow the carrier and
+    no global step is needed. Returns the text, the end time and the end of
+    each hold.
     """
+    holds = list(hold) if np.ndim(hold) else [hold] * len(levels_dbm)
+    if len(holds) != len(levels_dbm):
+        raise MeasurementError("one hold a level, or one for all")
     amplitudes = [math.sqrt(8 * SOURCE_OHMS * 10 ** (p / 10) * 1e-3) for p in levels_dbm]
-    t_end = start + len(levels_dbm) * (ramp + hold)
+    starts = start + np.concatenate(([0.0], np.cumsum([ramp + h for h in holds])))
+    t_end = starts[-1]
     dt = 1 / (F0 * points_per_period)
     times = np.arange(start, t_end + dt / 2, dt)
     envelope = np.zeros_like(times)
     previous = 0.0
-    for i, amplitude in enumerate(amplitudes):
-        t0 = start + i * (ramp + hold)
+    for t0, h, amplitude in zip(starts, holds, amplitudes):
         rising = (times >= t0) & (times < t0 + ramp)
         envelope[rising] = previous + (amplitude - previous) * (times[rising] - t0) / ramp
-        envelope[(times >= t0 + ramp) & (times <= t0 + ramp + hold + dt / 2)] = amplitude
+        envelope[(times >= t0 + ramp) & (times <= t0 + ramp + h + dt / 2)] = amplitude
         previous = amplitude
     values = envelope * np.sin(2 * np.pi * F0 * (times - start))
     pairs = " ".join(f"{t:.6e} {v:.6e}" for t, v in zip(times, values))
-    windows = [(start + (i + 1) * (ramp + hold)) for i in range(len(levels_dbm))]
-    return f"0 0 {pairs}", t_end, windows
+    return f"0 0 {pairs}", t_end, list(starts[1:])
 
 
 def fixture(corner, code, adaptive=True):
