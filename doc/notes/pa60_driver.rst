@@ -25,9 +25,19 @@ interstage centre tap did not move the peak. Both baluns' ground ends now go to 
 vss, so only the core's own common-mode current flows in the emitter return, and the response is
 smooth with its peak at 59 GHz.
 
+Gain far above the plan
+-----------------------
+
+Once both stages were neutralized and the coils tuned, the ac bench gave 32 dB at 60 GHz. The
+drive bench takes its phase reference at -20 dBm input, which would then sit 4 dB into
+compression. A 160 ohm rppd across the bases of each stage (the driver's and the output pair's)
+lowers the input Q and brings the gain to 23.6 dB at tt, with the 3 dB band from 54 to 69 GHz.
+
 Bias current below target
 -------------------------
 
 The reference npn is one emitter against 20 a side, so 250 uA from the DAC should give 10 mA. The
 operating point gives 9.4 mA at tt, because ib_driver arrives at about 240 uA and the base current
-of the arrays drops a few millivolts across the bias feed and the centre-tap resistor.
+of the arrays drops a few millivolts across the bias feed and the centre-tap resistor. With the
+code trimmed at 27 C the driver runs at 8.8 mA at slow_hot and 6.7 mA at slow_cold, because
+ib_driver follows the DAC's reference over temperature. The driver cannot correct this itself.
