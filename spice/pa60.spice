@@ -37,9 +37,12 @@ rw mid b {w_coil*l/q_coil}
 .subckt pa60 rf_in rf_out vcc vss code0 code1 code2 code3 code4 adaptive_en trim_en trim_ref trim_high
 
 * input balun, single-ended primary
+* both baluns return to the pad ground, because a return shared with the core's emitters closes a
+* loop from the load back to the input through l_return
 xw_in rf_in in_pad pa60_wire l={l_rf}
 xbal_in in_pad in_pct vss drv_b_p drv_ct drv_b_n pa60_xfmr lp={l_in_p} ls={l_in_s} k={k_in} kh={k_half}
 xr_drv_ct drv_ct vb_drv_ct vss_core rppd w=4e-6 l=0.5e-6
+* 50 ohm in the centre tap damps the common mode at the driver bases
 xw_drv_b_p drv_b_p drv_in_p pa60_wire l={l_rf}
 xw_drv_b_n drv_b_n drv_in_n pa60_wire l={l_rf}
 xw_vb_driver vb_driver vb_drv_ct pa60_wire l={l_feed}
