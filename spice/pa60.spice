@@ -39,8 +39,9 @@ rw mid b {w_coil*l/q_coil}
 * input balun, single-ended primary
 xw_in rf_in in_pad pa60_wire l={l_rf}
 xbal_in in_pad in_pct vss drv_b_p drv_ct drv_b_n pa60_xfmr lp={l_in_p} ls={l_in_s} k={k_in} kh={k_half}
-* 10 ohm common-mode termination of the driver bases, 0.1 mv of base-current drop
-xr_drv_ct drv_ct vb_drv_ct vss_core rppd w=20e-6 l=0.5e-6
+* the centre-tap resistors terminate the bases in common mode (5 ohm driver, 10 ohm output pair)
+* and drop well under 1 mv at the base currents
+xr_drv_ct drv_ct vb_drv_ct vss_core rppd w=40e-6 l=0.5e-6
 xw_drv_b_p drv_b_p drv_in_p pa60_wire l={l_rf}
 xw_drv_b_n drv_b_n drv_in_n pa60_wire l={l_rf}
 xw_vb_driver vb_driver vb_drv_ct pa60_wire l={l_feed}
@@ -51,14 +52,15 @@ xw_drv_c_p drv_out_p is_p1 pa60_wire l={l_rf}
 xw_drv_c_n drv_out_n is_p2 pa60_wire l={l_rf}
 xbal_is is_p1 is_pct is_p2 is_s1 is_sct is_s2 pa60_xfmr lp={l_is_p} ls={l_is_s} k={k_is} kh={k_half}
 xw_is_feed vcc is_pct pa60_wire l={l_feed}
-* centre-tap decoupling carries only common-mode current, so 5 ohm in series damps
+* centre-tap decoupling carries only common-mode current, so a few ohm in series damps
 * the feed resonance near 25 ghz and keeps the common-mode collector load resistive
 xdec_is_pct is_pct_rc vss_core cap_cmim w=30e-6 l=30e-6
 xr_is_pct is_pct is_pct_rc vss_core rppd w=40e-6 l=0.5e-6
 xw_pa_b_p is_s1 pa_in_p pa60_wire l={l_rf}
 xw_pa_b_n is_s2 pa_in_n pa60_wire l={l_rf}
-xw_vb_out vb_out is_sct pa60_wire l={l_feed}
-xdec_is_sct is_sct vss_core cap_cmim w=20e-6 l=20e-6
+xw_vb_out vb_out vb_is_ct pa60_wire l={l_feed}
+xdec_is_sct vb_is_ct vss_core cap_cmim w=20e-6 l=20e-6
+xr_is_sct is_sct vb_is_ct vss_core rppd w=20e-6 l=0.5e-6
 
 * output balun, primary fed from vcc, single-ended secondary
 xw_pa_c_p pa_out_p out_p1 pa60_wire l={l_rf}
@@ -66,14 +68,14 @@ xw_pa_c_n pa_out_n out_p2 pa60_wire l={l_rf}
 xbal_out out_p1 out_pct out_p2 out_pad out_sct vss pa60_xfmr lp={l_out_p} ls={l_out_s} k={k_out} kh={k_half}
 xw_out_feed vcc out_pct pa60_wire l={l_feed}
 xdec_out_pct out_pct_rc vss_core cap_cmim w=30e-6 l=30e-6
-xr_out_pct out_pct out_pct_rc vss_core rppd w=40e-6 l=0.5e-6
+xr_out_pct out_pct out_pct_rc vss_core rppd w=80e-6 l=0.5e-6
 xw_out out_pad rf_out pa60_wire l={l_rf}
 
 * supply decoupling and emitter return
-* 1.5 ohm in series damps the decoupling against the return inductance, which
+* 2.5 ohm in series damps the decoupling against the return inductance, which
 * otherwise resonate near 46 ghz and couple both stages through vss_core
 xdec_vcc vcc_rc vss_core cap_cmim w=40e-6 l=40e-6
-xr_vcc vcc vcc_rc vss_core rppd w=130e-6 l=0.5e-6
+xr_vcc vcc vcc_rc vss_core rppd w=80e-6 l=0.5e-6
 xw_return vss_core vss pa60_wire l={l_return}
 
 xcore drv_in_p drv_in_n vb_driver drv_out_p drv_out_n pa_in_p pa_in_n vb_out
