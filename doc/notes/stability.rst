@@ -3,7 +3,7 @@ Stability design notes
 
 The four-port stability testbench places its ports on the driver bases and the output collectors,
 with both baluns left open, and judges K and mu from 1 to 120 GHz in differential and common
-mode at codes 0 and 31. Figures below are from the schematic at tt, code 31, unless stated.
+mode at codes 0 and 31. Every figure below is from the schematic, code 31, at the corner named.
 
 Common mode was unstable
 ------------------------
@@ -11,34 +11,105 @@ Common mode was unstable
 The pseudo-differential stages have no common-mode rejection, and the cross-coupled neutralization
 adds to the collector-base capacitance in common mode instead of cancelling it. Every centre tap
 carries only common-mode current, so the common-mode load of each stage is set by its centre-tap
-network. On the first schematic the common mode had K of -0.48 and mu of -0.71 (both at 19 GHz).
-Three resonances were found:
+network. On the first schematic the common mode had K of -0.48 and mu of -0.71 at tt (both at
+19 GHz). Four causes were found:
 
-- The 30 pH feeds against the centre-tap decoupling (1.35 pF) resonate near 25 GHz. Below that the
-  driver's common-mode collector load is inductive, which with the doubled feedback capacitance
-  gives a negative input resistance at the driver bases (about -0.8 ohm at 19 GHz).
+- The 30 pH feeds resonate with the collector centre-tap decoupling (1.35 pF) near 25 GHz. Below
+  that the driver's common-mode collector load is inductive, which with the doubled feedback
+  capacitance gives a negative input resistance at the driver bases (about -0.8 ohm at 19 GHz).
 - The supply decoupling (2.4 pF) and the 5 pH emitter return form a parallel resonance on vss_core
   at 46 GHz. Both stages return their common-mode current through vss_core, so it couples them.
-- The 50 ohm termination of the input balun centre tap was too high to load the driver bases in
+- The 50 ohm resistor at the input balun centre tap was too high to load the driver bases in
   common mode.
+- The interstage secondary centre tap was decoupled straight to vss_core, so the output pair's
+  bases saw a purely reactive common-mode termination. At fast_cold this left a band near 44 GHz
+  whose frequency followed the feed inductance.
 
-The fix damps each of these with kit devices at the top level, so the leaf cells are unchanged:
+Damping
+-------
+
+Each cause is damped with kit devices at the top level, so the leaf cells are unchanged. None of
+the added resistors carries DC except the two base-feed resistors, which drop well under 1 mV.
 
 .. list-table::
    :header-rows: 1
 
    * - Instance
-     - Change
-     - DC cost
+     - Value
+     - Purpose
    * - xr_vcc
-     - 1.5 ohm (rppd 130 x 0.5 um) in series with the supply decoupling
-     - none
-   * - xr_is_pct, xr_out_pct
-     - 5 ohm (rppd 40 x 0.5 um) in series with each collector centre-tap decoupling
-     - none
+     - 2.5 ohm (rppd 80 x 0.5 um) in series with the supply decoupling
+     - damps the vss_core resonance
+   * - xr_is_pct
+     - 5 ohm (rppd 40 x 0.5 um) in series with the driver collector centre-tap decoupling
+     - damps the feed resonance
+   * - xr_out_pct
+     - 2.5 ohm (rppd 80 x 0.5 um) in series with the output collector centre-tap decoupling
+     - damps the feed resonance
    * - xr_drv_ct
-     - driver base centre-tap resistor cut from 50 to 10 ohm (rppd 20 x 0.5 um)
-     - 0.1 mV at the driver's base current
+     - 5 ohm (rppd 40 x 0.5 um), was 50 ohm
+     - terminates the driver bases
+   * - xr_is_sct
+     - 10 ohm (rppd 20 x 0.5 um) between the interstage secondary centre tap and its
+       decoupling, which now sits on the vb_out side (vb_is_ct)
+     - terminates the output pair's bases
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - K differential
+     - mu differential
+     - K common
+     - mu common
+   * - tt
+     - 4.04 (68.5 GHz)
+     - 1.054 (120 GHz)
+     - 5.62 (26 GHz)
+     - 1.136 (1 GHz)
+   * - fast_cold
+     - 1.93 (71 GHz)
+     - 1.043 (120 GHz)
+     - 2.27 (27 GHz)
+     - 1.136 (1 GHz)
+
+Code 0 is better than code 31 in every column. The ac testbench gives 23.72 dB at tt, against
+23.64 dB before the change. The driver current rises from 9.39 to 9.51 mA because its base feed
+resistance fell. The quiet testbench at tt gives -262 dBm at rf_out and -121 dBV on the worst
+internal node (vb_out, at 1.1 GHz). slow_hot and slow_cold were run only as single .sp decks
+outside the sign-off command, and gave a common-mode K of 11.9 and 11.1 and mu of 1.136.
+
+The differential mu stays below the 1.1 design margin from 1 to 22 GHz and near 120 GHz at
+every corner. The centre-tap networks do not touch the differential mode. Cutting the output
+pair's neutralization capacitors from 4.5 to 4.2 um clears the band near 120 GHz (differential K
+7.98 and mu 1.069 at 1 GHz at tt) for 1.2 dB less port gain at 60 GHz. A 2 ohm series base
+resistance a side in either stage costs about 2.2 dB and helps less.
+
+Sensitivity at fast_cold, with one coil parameter changed at a time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - K common
+     - mu common
+   * - l_feed 20 pH
+     - 2.25 (33 GHz)
+     - 1.113 (1 GHz)
+   * - l_return 8 pH
+     - 1.09 (26 GHz)
+     - 1.031 (26 GHz)
+   * - l_return 3 pH
+     - 4.28 (26 GHz)
+     - 1.136 (1 GHz)
+   * - l_rf 22 pH
+     - 2.22 (26 GHz)
+     - 1.144 (1 GHz)
+
+The emitter return is the weakest point, so its estimate must be checked once the core is drawn.
 
 Attempts
 --------
@@ -49,27 +120,40 @@ Attempts
    * - Change
      - Common-mode K, mu (worst, GHz)
      - Bands with mu below 1.1 (GHz)
-   * - none
+   * - none, tt
      - -0.48 (19), -0.71 (19)
      - 17-34, 45-50, 62-75, 82-120
-   * - 5 ohm in series with the decoupling of is_pct alone
+   * - 5 ohm in series with the decoupling of is_pct alone, tt
      - -0.49 (28), -0.15 (23)
      - 20-50, 80-108
-   * - 5 ohm in series with the decoupling of out_pct alone
+   * - 5 ohm in series with the decoupling of out_pct alone, tt
      - -0.01 (106), -0.66 (18)
      - 18-20, 38-43, 66-120
-   * - 15 ohm at is_pct, out_pct, is_sct or vb_drv_ct alone
+   * - 15 ohm at is_pct, out_pct, is_sct or vb_drv_ct alone, tt
      - -1.7 to -0.6
      - moved between bands, no single tap fixes it
-   * - ideal 3 ohm to ground through 100 pF at all four centre taps (probe only)
+   * - ideal 3 ohm to ground through 100 pF at all four centre taps (probe only), tt
      - 0.55 (46), 0.77 (46)
      - 44-49, which 1 to 10 ohm at any one tap does not move
-   * - 1.5 ohm in series with the supply decoupling
+   * - 1.5 ohm in series with the supply decoupling, tt
      - -0.87 (19), -0.94 (19)
      - 17-29, 58-70, 86-120
-   * - as above, and 5 ohm in series with the decoupling of is_pct and out_pct
+   * - as above, and 5 ohm in series with the decoupling of is_pct and out_pct, tt
      - -0.03 (34), -0.11 (32)
      - 24-46, the driver bases at -0.1 - 8.6j ohm in common mode
-   * - as above, and 10 ohm instead of 50 ohm at the input balun centre tap
+   * - as above, and 10 ohm instead of 50 ohm at the input balun centre tap, tt
      - 1.92 (43), 1.14 (1)
      - none
+   * - the same, fast_cold
+     - 0.69 (44), 0.85 (44)
+     - 40-48, 92-108
+   * - 5 ohm at the input balun centre tap, 2.5 ohm at out_pct and at the supply, fast_cold
+     - 1.79 (92), 1.14 (1)
+     - none, but 50-59 with l_feed at 20 pH
+   * - 3.3 or 1.25 ohm at out_pct, 8 ohm at is_pct, 2 pF at the collector taps, or 5 to 10 ohm
+       from the output tap to vcc beside the feed, fast_cold
+     - 0.25 to 0.92
+     - each moves the band or brings back the 25 GHz feed resonance
+   * - 10 ohm between the interstage secondary centre tap and its decoupling, fast_cold
+     - 2.27 (27), 1.14 (1)
+     - none, and none with l_feed from 20 to 45 pH
