@@ -79,8 +79,9 @@ Results
 Code 0 is better than code 31 in every column. The ac testbench gives 23.72 dB at tt, against
 23.64 dB before the change. The driver current rises from 9.39 to 9.51 mA because its base feed
 resistance fell. The quiet testbench at tt gives -262 dBm at rf_out and -121 dBV on the worst
-internal node (vb_out, at 1.1 GHz). slow_hot and slow_cold were run only as single .sp decks
-outside the sign-off command, and gave a common-mode K of 11.9 and 11.1 and mu of 1.136.
+internal node (vb_out, at 1.1 GHz). slow_cold gives a common-mode K of 11.1 and mu of 1.136.
+slow_hot was run only as a plain deck outside the sign-off command, with the same corner models,
+and gave a common-mode K of 11.9 and mu of 1.136.
 
 The differential mu stays below the 1.1 design margin from 1 to 22 GHz and near 120 GHz at
 every corner. The centre-tap networks do not touch the differential mode. Cutting the output
