@@ -33,11 +33,7 @@ C {lab_pin.sym} 260 -270 0 0 {name=l12 lab=vss}
 C {sg13g2_pr/rppd.sym} 600 -400 0 0 {name=RF w=10u l=0.7u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -430 0 0 {name=l13 lab=ib_output}
 C {lab_pin.sym} 600 -370 0 0 {name=l14 lab=vb_out}
-T {25 ohm, ripple filter} 640 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 -400 0 0 {name=CF model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
-C {lab_pin.sym} 800 -430 0 0 {name=l15 lab=vb_out}
-C {lab_pin.sym} 800 -370 0 0 {name=l16 lab=vss}
-T {120 ghz ripple filter} 840 -360 0 0 0.2 0.2 {}
+T {25 ohm, isolates the reference from the centre tap} 640 -360 0 0 0.2 0.2 {}
 T {detector mirror, short channel} 0 -160 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MPM1 l=0.15u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -70 0 0 {name=l17 lab=g}
@@ -119,6 +115,10 @@ C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=CCP model=cap_cmim w=5u l=5u m=1 spic
 C {lab_pin.sym} 0 370 0 0 {name=l71 lab=col_p}
 C {lab_pin.sym} 0 430 0 0 {name=l72 lab=bp}
 T {small coupling} 40 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=CSP model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 570 0 0 {name=lsp1 lab=bp}
+C {lab_pin.sym} 0 630 0 0 {name=lsp2 lab=vss}
+T {divider with the coupling, base swings a third of the collector} 40 640 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 400 0 0 {name=RBP w=0.5u l=19.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 370 0 0 {name=l73 lab=vdet}
 C {lab_pin.sym} 200 430 0 0 {name=l74 lab=bp}
@@ -161,6 +161,10 @@ C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=CCN model=cap_cmim w=5u l=5u m=1 spic
 C {lab_pin.sym} 0 770 0 0 {name=l99 lab=col_n}
 C {lab_pin.sym} 0 830 0 0 {name=l100 lab=bn}
 T {small coupling} 40 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1000 0 0 {name=CSN model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 970 0 0 {name=lsn1 lab=bn}
+C {lab_pin.sym} 0 1030 0 0 {name=lsn2 lab=vss}
+T {divider with the coupling, base swings a third of the collector} 40 1040 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 800 0 0 {name=RBN w=0.5u l=19.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 770 0 0 {name=l101 lab=vdet}
 C {lab_pin.sym} 200 830 0 0 {name=l102 lab=bn}

@@ -92,10 +92,10 @@ C {lab_pin.sym} 20 100 0 0 {name=l54 lab=vcc}
 T {weak pull-up, under 1 ua} 40 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=MS2 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 70 0 0 {name=l55 lab=ns}
-C {lab_pin.sym} 180 100 0 0 {name=l56 lab=nb}
+C {lab_pin.sym} 180 100 0 0 {name=l56 lab=nbias}
 C {lab_pin.sym} 220 130 0 0 {name=l57 lab=vss}
 C {lab_pin.sym} 220 100 0 0 {name=l58 lab=vss}
-T {off until qa conducts} 240 140 0 0 0.2 0.2 {}
+T {pulls the kick off once the sinks carry current} 240 140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=MS1 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 70 0 0 {name=l59 lab=na}
 C {lab_pin.sym} 380 100 0 0 {name=l60 lab=ns}

@@ -1,36 +1,74 @@
-from .fourier import MeasurementError
+import math
+
+import numpy as np
+
+from .fourier import MeasurementError, _check_trace
 
 
-def loop_gain(injected_step, total_step):
-    """Loop gain of a positive-feedback bias loop from a current step.
+def loop_gain(open_step, closed_step):
+    """Loop gain of a positive-feedback bias loop from one injected step.
 
-    A step injected into the reference node grows to injected / (1 - T)
-    in the reference device, so T = 1 - injected / total.
+    The same current step is injected with the loop open and closed. Closed,
+    the response grows to open / (1 - T), so T = 1 - open / closed.
     """
-    if injected_step == 0:
-        raise MeasurementError("injected step is zero")
-    ratio = total_step / injected_step
+    if not (math.isfinite(open_step) and math.isfinite(closed_step)):
+        raise MeasurementError("step response is not a number")
+    if open_step == 0 or closed_step == 0:
+        raise MeasurementError("a step response is zero")
+    ratio = closed_step / open_step
     if ratio <= 0:
-        raise MeasurementError("reference current moved against the injected step")
+        raise MeasurementError("the closed-loop response moved against the open-loop one")
     return 1.0 - 1.0 / ratio
 
 
+def period_average(t, v, period, points_per_period=64):
+    """Moving average of v over one whole period, centred on each point of a uniform grid."""
+    t, v = _check_trace(t, v)
+    if period <= 0 or points_per_period < 4:
+        raise MeasurementError("period and points per period must be positive")
+    if t[-1] - t[0] < 2 * period:
+        raise MeasurementError("trace is shorter than two periods")
+    step = period / points_per_period
+    grid = t[0] + np.arange(int((t[-1] - t[0]) / step) + 1) * step
+    values = np.interp(grid, t, v)
+    total = np.concatenate(([0.0], np.cumsum(values)))
+    means = (total[points_per_period:] - total[:-points_per_period]) / points_per_period
+    centres = grid[:means.size] + (points_per_period - 1) * step / 2
+    return centres, means
+
+
+def whole_period_mean(t, v, t_end, periods, period, points_per_period=64):
+    """Mean of v over a whole number of periods ending at t_end."""
+    t, v = _check_trace(t, v)
+    if periods < 1 or period <= 0:
+        raise MeasurementError("period count and period must be positive")
+    t_start = t_end - periods * period
+    if t_start < t[0] - 1e-18 or t_end > t[-1] + 1e-18:
+        raise MeasurementError(
+            f"window {t_start:.4g}..{t_end:.4g} s lies outside the trace {t[0]:.4g}..{t[-1]:.4g} s")
+    count = int(periods * points_per_period)
+    grid = t_start + (np.arange(count) + 0.5) * (t_end - t_start) / count
+    return float(np.mean(np.interp(grid, t, v)))
+
+
 def settling_time(t, v, t_step, band=0.1):
-    """Time after t_step until v stays within band of its final change."""
-    import numpy as np
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.size < 4 or t.shape != v.shape:
-        raise MeasurementError("trace too short or misshapen")
+    """Time after t_step until v stays within band of its final change.
+
+    The final value is the mean of the last fifth of the trace after the step,
+    which must itself lie within the band, or the node had not settled.
+    """
+    t, v = _check_trace(t, v)
     if not t[0] < t_step < t[-1]:
         raise MeasurementError("step lies outside the trace")
     before = np.interp(t_step, t, v)
-    final = v[-1]
+    tail = t >= t[-1] - 0.2 * (t[-1] - t_step)
+    if tail.sum() < 2:
+        raise MeasurementError("too few points after the step")
+    final = float(np.mean(v[tail]))
     change = final - before
     if change == 0:
         raise MeasurementError("the node did not move")
-    tail = v[t >= t[-1] - 0.2 * (t[-1] - t_step)]
-    if np.ptp(tail) > 0.5 * band * abs(change):
+    if np.ptp(v[tail]) > band * abs(change):
         raise MeasurementError("the node had not settled by the end of the trace")
     outside = np.abs(v - final) > band * abs(change)
     outside &= t >= t_step
@@ -40,3 +78,14 @@ def settling_time(t, v, t_step, band=0.1):
     if last + 1 >= t.size:
         raise MeasurementError("the node had not settled by the end of the trace")
     return float(t[last + 1] - t_step)
+
+
+def largest(values):
+    """Name and value of the largest entry of a mapping of figures."""
+    if not values:
+        raise MeasurementError("no values to compare")
+    for name, value in values.items():
+        if value is None or not math.isfinite(value):
+            raise MeasurementError(f"{name} is not a number")
+    name = max(values, key=values.get)
+    return name, values[name]

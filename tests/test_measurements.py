@@ -3,7 +3,7 @@ import pytest
 
 from pa60meas.compression import one_db_point
 from pa60meas.fourier import MeasurementError, harmonic, power_dbm, wrap_degrees
-from pa60meas.loopgain import loop_gain, settling_time
+from pa60meas.loopgain import largest, loop_gain, period_average, settling_time, whole_period_mean
 from pa60meas.sparams import mixed_mode, mu_factor, rollett_k, worst
 from pa60meas.spice import read_wrdata, measures
 
@@ -91,14 +91,61 @@ def test_one_db_point_bad_bracket_fails():
 
 
 def test_loop_gain():
-    assert loop_gain(1e-6, 2e-6) == pytest.approx(0.5)
-    assert loop_gain(1e-6, 5e-6) == pytest.approx(0.8)
-    assert loop_gain(-1e-6, -2e-6) == pytest.approx(0.5)
-    assert loop_gain(2e-6, 1e-6) == pytest.approx(-1.0)
+    assert loop_gain(1e-3, 2e-3) == pytest.approx(0.5)
+    assert loop_gain(1e-3, 5e-3) == pytest.approx(0.8)
+    assert loop_gain(-1e-3, -2e-3) == pytest.approx(0.5)
+    assert loop_gain(2e-3, 1e-3) == pytest.approx(-1.0)
+
+
+@pytest.mark.parametrize("open_step, closed_step", [(0, 1e-3), (1e-3, 0), (1e-3, -1e-3), (float("nan"), 1e-3)])
+def test_loop_gain_bad_steps_fail(open_step, closed_step):
     with pytest.raises(MeasurementError):
-        loop_gain(0, 1e-6)
+        loop_gain(open_step, closed_step)
+
+
+def test_period_average_removes_carrier():
+    t = uneven_time(2e-9, points=40000)
+    level = 0.8 + 0.05 * (t > 1e-9)
+    v = level + 0.3 * np.sin(2 * np.pi * F0 * t + 0.4) + 0.1 * np.sin(4 * np.pi * F0 * t)
+    centres, means = period_average(t, v, 1 / F0)
+    early = (centres > 0.2e-9) & (centres < 0.9e-9)
+    late = centres > 1.1e-9
+    assert means[early] == pytest.approx(0.8, abs=2e-4)
+    assert means[late] == pytest.approx(0.85, abs=2e-4)
+    edge = centres[np.argmax(means > 0.825)]
+    assert edge == pytest.approx(1e-9, abs=0.1 / F0)
+
+
+def test_whole_period_mean():
+    t = uneven_time(1e-9, points=20000)
+    v = 0.5 + 0.2 * np.sin(2 * np.pi * F0 * t + 1.0)
+    assert whole_period_mean(t, v, 0.9e-9, 12, 1 / F0) == pytest.approx(0.5, abs=1e-4)
+    assert whole_period_mean(t, 2 * v, 0.9e-9, 12, 1 / F0) == pytest.approx(1.0, abs=2e-4)
     with pytest.raises(MeasurementError):
-        loop_gain(1e-6, -1e-6)
+        whole_period_mean(t, v, 1.1e-9, 12, 1 / F0)
+    with pytest.raises(MeasurementError):
+        whole_period_mean(t, v[:-1], 0.9e-9, 12, 1 / F0)
+
+
+def test_settling_of_period_averaged_node():
+    t = uneven_time(4e-9, points=60000)
+    tau = 0.1e-9
+    level = np.where(t < 1e-9, 0.9, 0.9 - 0.05 * (1 - np.exp(-(t - 1e-9) / tau)))
+    v = level + 0.2 * np.sin(2 * np.pi * F0 * t)
+    centres, means = period_average(t, v, 1 / F0)
+    settle = settling_time(centres, means, 1e-9)
+    assert settle == pytest.approx(tau * np.log(10), abs=0.15 / F0)
+
+
+@pytest.mark.parametrize("values", [{"up": 0.3, "down": 0.2}, {"down": 0.2, "up": 0.3}])
+def test_largest_in_either_order(values):
+    assert largest(values) == ("up", 0.3)
+
+
+@pytest.mark.parametrize("values", [{}, {"a": 0.2, "b": float("nan")}, {"a": None}])
+def test_largest_bad_input_fails(values):
+    with pytest.raises(MeasurementError):
+        largest(values)
 
 
 @pytest.mark.parametrize("direction", [1, -1])
@@ -107,6 +154,14 @@ def test_settling_time_of_exponential(direction):
     tau = 0.2e-9
     v = np.where(t < 2e-9, 0.0, direction * (1 - np.exp(-(t - 2e-9) / tau)))
     assert settling_time(t, v, 2e-9) == pytest.approx(tau * np.log(10), rel=0.01)
+
+
+def test_settling_time_with_ripple_on_the_tail():
+    t = np.linspace(0, 3e-9, 30001)
+    tau = 0.2e-9
+    v = np.where(t < 1e-9, 0.0, 1 - np.exp(-(t - 1e-9) / tau)) + 0.03 * np.sin(2 * np.pi * 48e9 * t)
+    settle = settling_time(t, v, 1e-9)
+    assert tau * np.log(1 / 0.13) < settle < tau * np.log(1 / 0.07)
 
 
 def test_settling_time_unsettled_fails():

@@ -22,3 +22,13 @@ The delta-Vbe reference is proportional to absolute temperature over R. At slow_
 resistors) code 16 gives 355 uA and 5.4 mA in the output pair, against 503 uA and 8.0 mA at tt. The
 trim at 27 C removes the process part, and the remaining 16% fall from 27 C to -20 C shows in the
 drift bench. A Vbe/R term added to the reference would flatten it.
+
+Start-up sensed the npn diode
+-----------------------------
+
+The start-up transistor's kick was switched off by an NMOS whose gate sat on the delta-Vbe cell's
+npn diode. An npn diode reaches 0.5 V at nanoamperes, so at fast_cold that NMOS held the kick off
+while the reference idled in its zero-current state. The output pair carried 0.34 mA until 10.5 us
+and the start-up delay was 0.62 us. The NMOS gate now sits on the sink diode, which stays below
+threshold until the sinks carry current. The delay is then zero at tt, slow_cold, slow_hot and
+fast_cold.
