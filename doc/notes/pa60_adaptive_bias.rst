@@ -20,9 +20,21 @@ Detector driven into saturation
 The 37 fF coupling capacitor put three quarters of the collector swing on the detector bases. At
 -5 dBm of drive the bases reached 1.39 V against 0.6 V on the detector collectors, the base-collector
 junctions conducted, and the transient stalled in the detector with a timestep too small. A 54 fF
-cap_cmim from each detector base to ground now divides the swing to about a third, which keeps the
-detector out of saturation up to saturation of the output pair and gave a loop gain of 0.15 at -20
-dBm of drive.
+cap_cmim from each base to ground first divided the swing to a third.
+
+Detector load fed a 48 GHz oscillation
+--------------------------------------
+
+With the divided detector the envelope bench at tt showed a tone near 48.6 GHz on rf_out that grew
+over the transient, to 0.18 V at -20 dBm and 0.35 V at -15 dBm of drive, in both loop modes. It is
+quenched near saturation and absent at slow_cold. With the detector's coupling capacitors grounded
+the tone stayed at 2 mV and 17 mV, so the RF stages alone are close to oscillating there and the
+detector's capacitive load on the collectors pushes them over. The divider capacitors were removed,
+the coupling capacitors cut to 9 fF, and a 260 ohm base stopper put in front of each detector
+device. The tone then fell to 7 mV and 34 mV at the same drives over a short run. Over the full envelope
+run it still grew, to 0.26 V at -8 dBm and 0.37 V at -11 dBm late in the run, so the loop gain and
+settling measured at tt are taken with the oscillation present. The remaining margin belongs to the
+RF stages.
 
 Base current of the output pair unloads the reference
 -----------------------------------------------------
@@ -40,5 +52,7 @@ Simulator settings
 ------------------
 
 With reltol=1e-4 the transient stalled near 0 dBm of drive in the output pair's self-heating, so the
-envelope bench runs with reltol=1e-3. The injected step is 20 uA, about 4 mV on the reference
-emitters, well above the error this tolerance leaves.
+envelope bench runs with reltol=1e-3. The injected pulse is 40 uA, about 7 mV on the reference
+emitters, well above the error this tolerance leaves. Even so, the closed-loop run at fast_cold
+stalled at -8 dBm of drive in the output pair (timestep too small at 4.37 ns), and above -8 dBm it
+stalled at tt as well, so the bench stops its drive at -8 dBm.
