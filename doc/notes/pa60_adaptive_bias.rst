@@ -56,3 +56,11 @@ envelope bench runs with reltol=1e-3. The injected pulse is 40 uA, about 7 mV on
 emitters, well above the error this tolerance leaves. Even so, the closed-loop run at fast_cold
 stalled at -8 dBm of drive in the output pair (timestep too small at 4.37 ns), and above -8 dBm it
 stalled at tt as well, so the bench stops its drive at -8 dBm.
+
+Settling of a step that barely moves vb_out
+-------------------------------------------
+
+With the 9 fF coupling the loop holds vb_out nearly still at slow_cold: from -20 dBm to -8 dBm of
+drive it moved by about 1 mV, against 10 mV with the divided detector. The 10% band is then 0.1 mV,
+below the residual ripple of the period-averaged node, and the envelope bench reports the step as
+unsettled. At tt the same check failed on the step up, where the 48 GHz tone rides on vb_out.
