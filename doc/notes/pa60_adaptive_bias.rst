@@ -1,0 +1,66 @@
+Adaptive bias design notes
+==========================
+
+These failures were met in the envelope bench on the schematic at tt, with the RF cells as first
+drawn.
+
+Centre-tap resonance near the carrier
+-------------------------------------
+
+The first cut filtered vb_out with 0.38 pF of cap_cmim to ground. With the 30 pH feed to the
+interstage centre tap and the 0.6 pF decoupling there, it formed a parallel resonance near 60 GHz in
+the common mode. Under -20 dBm of drive a 65 GHz tone grew on vb_out to 0.2 V within 1 ns and the
+output pair current climbed past 40 mA, with the loop open as well as closed. The capacitor was
+removed, so the centre-tap decoupling alone holds vb_out at RF. The tone was then gone, and the
+ripple at 60 GHz on vb_out was 12 mV at -20 dBm of drive.
+
+Detector driven into saturation
+-------------------------------
+
+The 37 fF coupling capacitor put three quarters of the collector swing on the detector bases. At
+-5 dBm of drive the bases reached 1.39 V against 0.6 V on the detector collectors, the base-collector
+junctions conducted, and the transient stalled in the detector with a timestep too small. A 54 fF
+cap_cmim from each base to ground first divided the swing to a third.
+
+Detector load fed a 48 GHz oscillation
+--------------------------------------
+
+With the divided detector the envelope bench at tt showed a tone near 48.6 GHz on rf_out that grew
+over the transient, to 0.18 V at -20 dBm and 0.35 V at -15 dBm of drive, in both loop modes. It is
+quenched near saturation and absent at slow_cold. With the detector's coupling capacitors grounded
+the tone stayed at 2 mV and 17 mV, so the RF stages alone are close to oscillating there and the
+detector's capacitive load on the collectors pushes them over. The divider capacitors were removed,
+the coupling capacitors cut to 9 fF, and a 260 ohm base stopper put in front of each detector
+device. The tone then fell to 7 mV and 34 mV at the same drives over a short run. Over the full envelope
+run it still grew, to 0.26 V at -8 dBm and 0.37 V at -11 dBm late in the run, so the loop gain and
+settling measured at tt are taken with the oscillation present. The remaining margin belongs to the
+RF stages.
+
+Base current of the output pair unloads the reference
+-----------------------------------------------------
+
+Every base current drawn from vb_out comes out of the reference npn. Near saturation the output
+pair's base-collector junctions conduct on the collector troughs, and the rectified base current
+grows to several hundred microamperes. At -5 dBm of drive the reference current fell to about a
+quarter of its idle value with the loop open and to about a third with it closed, and vb_out fell
+from 0.87 V to 0.73 V. The detector, which adds at most a few hundred microamperes, cannot hold the
+bias up against this, so near saturation the loop lowers the bias instead of raising it. A feed of
+vb_out that sources base current from vcc (a follower needs a second Vbe, which 1.14 V does not
+leave) or a detector several times stronger would be needed.
+
+Simulator settings
+------------------
+
+With reltol=1e-4 the transient stalled near 0 dBm of drive in the output pair's self-heating, so the
+envelope bench runs with reltol=1e-3. The injected pulse is 40 uA, about 7 mV on the reference
+emitters, well above the error this tolerance leaves. Even so, the closed-loop run at fast_cold
+stalled at -8 dBm of drive in the output pair (timestep too small at 4.37 ns), and above -8 dBm it
+stalled at tt as well, so the bench stops its drive at -8 dBm.
+
+Settling of a step that barely moves vb_out
+-------------------------------------------
+
+With the 9 fF coupling the loop holds vb_out nearly still at slow_cold: from -20 dBm to -8 dBm of
+drive it moved by about 1 mV, against 10 mV with the divided detector. The 10% band is then 0.1 mV,
+below the residual ripple of the period-averaged node, and the envelope bench reports the step as
+unsettled. At tt the same check failed on the step up, where the 48 GHz tone rides on vb_out.
