@@ -32,3 +32,8 @@ while the reference idled in its zero-current state. The output pair carried 0.3
 and the start-up delay was 0.62 us. The NMOS gate now sits on the sink diode, which stays below
 threshold until the sinks carry current. The delay is then zero at tt, slow_cold, slow_hot and
 fast_cold.
+
+The same fault showed in the system bench, whose supply ramps in 100 ns. At slow_cold the reference
+stayed in its zero-current state through the whole run, the output pair carried 17 uA, the search
+ran to code 31 and the gain read -49 dB. With the start-up sensing the sink diode the same run
+trims to code 31 with trim_range set (the cold current is low, as above) and measures 19.4 dB.
