@@ -18,15 +18,30 @@ rf_in -> [input balun] -> [driver] -> [interstage] -> [output pair] -> [output b
 
 ## Results
 
-No row is met yet. Every row of the specification stands in `signoff/pending` with its reason.
+RESULTS_TABLE
 
 ## Use
 
-The sign-off command `signoff` is a tool that the project needs, together with ngspice 45, xschem, Icarus Verilog and the IHP SG13G2 kit under `PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failure is on the pending list.
+The sign-off command `signoff` is a tool that the project needs, together with ngspice 45, xschem, Icarus Verilog and the IHP SG13G2 kit under `PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`, which CI prints.
 
 On a fresh machine:
 
 ```
-make system      # main job: the whole circuit at the typical corner
+make system      # main job: power-up, trim and 60 GHz gain of the whole circuit at the typical corner
 bash .ci/run     # the tests: unit tests, then signoff run on every configuration
 ```
+
+`make test` is the test command that `.ci/run` runs after installing what it needs.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| cells | leaf cells as xschem schematics (driver, output pair, adaptive bias, bias DAC, trim comparator) |
+| spice | the drawn core `pa60_core` and the top level `pa60` with its coils, in SPICE |
+| logic | the trim search `pa60_trim` and its testbenches |
+| benches | ngspice decks and command benches, one for each bench of the sign-off configuration |
+| pa60meas | measurement code used by the benches (Fourier, compression search, loop gain, stability factors, trim) |
+| signoff | the sign-off configuration, the locked limits and the pending list |
+| doc | design notes, the review table and the trim procedure |
+| tests | unit tests of the measurement code and planted faults |
