@@ -1,0 +1,146 @@
+Output compression design notes
+===============================
+
+The 1 dB compression point is set by how far the output pair's average current can follow the
+swing. Every figure below is from the schematic, run on a scratch copy of the compress testbench
+netlist at tt unless a row says slow_cold, with the adaptive bias cell as last revised (9 fF
+detector coupling, base stoppers, no vb_out filter). The input is a staircase of 60 GHz levels in
+one transient, held 1 ns each after a 20 ps ramp, and the gain is read from the fundamental over the
+last 24 periods of each level. The first level (-40 dBm, held 0.7 ns) gives the small-signal
+gain. The DAC code is held at the code that the trim search found for the unchanged cells (17 at tt,
+27 at slow_cold), so the quiescent current of a changed circuit is not trimmed.
+
+Compression starts at small swing
+---------------------------------
+
+With the 100 ohm ballast the gain has already fallen 1.2 dB at 0.4 dBm output. The driver is not
+the cause, because its differential output follows the source to within 0.4 dB up to -12.5 dBm of
+drive. The output pair's voltage gain from base to collector falls first.
+
+.. table:: Unchanged circuit, tt, amplitudes of the differential fundamental
+
+   =========== ============= ================ ================== ================ =========
+   drive (dBm) driver (mV)   pair bases (mV)  collectors (mV)    emitter dc (mV)  vb_out (V)
+   =========== ============= ================ ================== ================ =========
+   -40         17            14               97                 52               0.871
+   -22         137           114              667                61               0.871
+   -19         193           162              857                68               0.872
+   -15.5       285           243              1135               83               0.874
+   -12.5       390           337              1459               103              0.879
+   =========== ============= ================ ================== ================ =========
+
+At -22 dBm the swing on each base is 57 mV, over two thermal voltages. A device with its emitter
+held at RF then needs its average current to rise by about the modified Bessel factor I0(x) of the
+swing (2.6 times at x = 2.2) to keep its fundamental growing linearly. The emitter cap_cmim holds the
+emitter only at RF, so on the envelope the 100 ohm ballast returns every extra 0.5 mA of an instance
+as 50 mV of lost base drive. The average current rose by only 16% at -22 dBm and by 98% at
+-12.5 dBm. vb_out did not sag over this range (it rose by 8 mV), so the reference is not unloaded
+by base current before the 1 dB point at tt.
+
+Trials
+------
+
+Each row is one change on the unchanged circuit. Ballast is the value per Nx = 2 output instance,
+and the reference npn in the adaptive bias carries the same ballast scaled (twice the value per
+Nx = 1 instance). Detector x2 and x3 repeat the mirror's output PMOS (w = 60 um, l = 0.15 um,
+ng = 12) two or three times, with the bleed sinks at ib_output repeated alike so that the standing
+current is unchanged. The supply current is at the small-signal level and includes the driver.
+
+.. table:: Staircase trials
+
+   ============================== ========= ============ ============ ============= ==============
+   change                         corner    gain (dB)    supply (mA)  OP1dB (dBm)   drop at 6 dBm
+   ============================== ========= ============ ============ ============= ==============
+   none                           tt        23.69        19.04        -2.7          3.5 dB
+   ideal buffer to vb_out [#]_    tt        23.85        19.33        -2.0          3.3 dB
+   detector x2                    tt        23.70        19.17        -2.1          3.1 dB
+   ballast 50 ohm                 tt        23.78        19.13        1.2           2.1 dB
+   ballast 50 ohm, detector x2    tt        23.82        19.30        1.6           1.7 dB
+   ballast 25 ohm                 tt        23.81        19.19        3.7           1.3 dB
+   ballast 12.5 ohm               tt        23.78        19.23        8.7           0.8 dB
+   ballast 12.5 ohm, detector x2  tt        23.83        19.43        9.3           0.5 dB
+   ballast 12.5 ohm, detector x3  tt        23.88        19.62        9.6           gain +0.1 dB
+   ballast 12.5 ohm               slow_cold 20.83        14.45        2.5           1.3 dB
+   ballast 12.5 ohm, detector x2  slow_cold 20.69        14.34        4.6           1.0 dB
+   ballast 12.5 ohm, detector x3  slow_cold 20.55        14.24        above 7.3     0.8 dB
+   ============================== ========= ============ ============ ============= ==============
+
+.. [#] A controlled source copies ib_output onto vb_out in place of the rppd XRF, to test
+   whether base current drawn from the reference limits the 1 dB point. It is no candidate.
+
+With ballast 25 ohm the drop stays between 1.0 dB and 1.5 dB from 3.7 dBm to 8.2 dBm, so its
+1 dB point is a poor measure of how close it is. At slow_cold the gain falls about 0.5 dB below
+the small-signal figure already at -22 dBm of drive and then stays nearly flat, so the stronger
+detector decides whether the flat part lies above or below the 1 dB line. With detector x3 the gain rises
+again near 6 dBm (by 0.2 dB at slow_cold and to 0.14 dB above the small-signal gain at tt), which is
+the loop's positive feedback showing.
+
+A staircase run from above (-11 dBm down to -22 dBm of drive) checks that the loop is not
+bistable. With ballast 12.5 ohm at tt the gain agreed with the run from below within 0.1 dB at
+every level, and the 1 dB point was 8.7 dBm both ways. With detector x2 the directions differed
+by up to 0.20 dB at tt (at -17 dBm) and 0.10 dB at slow_cold, and the 1 dB point read 9.3 dBm
+both ways at tt and 4.6 dBm from below against 7.2 dBm from above at slow_cold, where the drop lies
+between 0.9 dB and 1.0 dB from 4 dBm to 7 dBm. With detector x3 at slow_cold the two
+directions differed by up to 0.21 dB (at -14 dBm), and the gain still moved by 0.2 dB between
+0.4 ns and 1 ns into a level, so that detector is too strong for the settling row.
+
+Base current fed from vcc
+-------------------------
+
+The reference npn was taken out of its diode connection, its collector (ib_output) driving an NMOS
+(w = 4 um, l = 0.5 um) whose drain feeds a PMOS mirror (1 to 4) from vcc into vb_out, with 40 uA
+sunk at vb_out and 0.15 pF on ib_output. With ballast 12.5 ohm the gain moved by up to 0.6 dB between
+0.4 ns and 1 ns into a level and was not monotonic in drive, so the added loop rings as sized. It
+also raised the untrimmed quiescent supply current to 21.3 mA. It was not pursued, because vb_out
+held within 10 mV to 9 dBm at tt without it.
+
+Ballast and trim matching
+-------------------------
+
+The trim compares a replica, and the replica's error against the output arrays is 10% x s x
+sqrt(1/16 + 1/16) (pa60 architecture, Bias trim and its error budget), with s = Vt/(Vt + I R) at 0.5 mA per instance.
+The worst of 60 samples adds 2.5 times the random terms (this one and the 0.4% of the mirrors) to
+1% of quantization, 0.5% of DNL and 0.5% systematic.
+
+.. table:: Ballast against the trim budget (27 C)
+
+   ============== ========== ======= ==================== ===================
+   ballast (ohm)  I R (mV)   s       replica error (1σ)   worst of 60
+   ============== ========== ======= ==================== ===================
+   100            50         0.34    1.2%                 5.2%
+   50             25         0.51    1.8%                 6.6%
+   25             12.5       0.67    2.4%                 8.0%
+   12.5           6.3        0.81    2.9%                 9.2%
+   ============== ========== ======= ==================== ===================
+
+Against the specification's 6% only the 100 ohm ballast passes. Holding 1.2% at 12.5 ohm would need
+about 90 instances in the arrays and in the replica. The compression and the trim therefore pull the
+ballast in opposite directions, and no passive value tried meets both.
+
+Change set
+----------
+
+The change set that reaches the specification's 6 dBm at tt with the trim budget set aside is the
+ballast cut to 12.5 ohm per output instance with the detector mirror unchanged: 8.7 dBm at tt,
+23.8 dB of gain, 19.2 mA from the supply (23.1 mW) and the same gain from either direction within
+0.1 dB. Its slow_cold estimate is 2.5 dBm from below, so slow_cold also needs the detector x2, which
+gives 9.3 dBm at tt and 4.6 dBm to 7.2 dBm at slow_cold but settles slowly enough to split the two
+directions by 0.2 dB at tt. The devices are:
+
+.. table:: Devices of the change set
+
+   ====================== ============================= ===================================
+   cell                   devices                       change
+   ====================== ============================= ===================================
+   pa60_output            XREP1 to XREP8, XREN1 to      rppd w = 2 um to 16 um, l = 0.5 um
+                          XREN8                         (100 ohm to 12.5 ohm)
+   pa60_adaptive_bias     XRR1, XRR2                    rppd w = 2 um to 16 um, l = 1.27 um
+   pa60_trim_comparator   XRR1 to XRR16 (replica)       the same scaling, to keep the replica
+                                                        matched to the arrays
+   pa60_adaptive_bias     XMPM2, XMBC1 to XMBC5         for slow_cold, one more copy of each
+   ====================== ============================= ===================================
+
+Because the 12.5 ohm ballast breaks the trim budget (9.2% against 6%), this set is not a design
+that can be signed off. It shows that the pair itself can deliver 9 dBm once its average current is
+free to follow the swing, and that the limit lies in the ballast's envelope drop, not in the load,
+the driver or vb_out at tt.
