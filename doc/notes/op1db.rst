@@ -44,7 +44,7 @@ Each row is one change on the unchanged circuit. Ballast is the value per Nx = 2
 and the reference npn in the adaptive bias carries the same ballast scaled (twice the value per
 Nx = 1 instance). Detector x2 and x3 repeat the mirror's output PMOS (w = 60 um, l = 0.15 um,
 ng = 12) two or three times, with the bleed sinks at ib_output repeated alike so that the standing
-current is unchanged. The supply current is at the small-signal level and includes the driver.
+current hardly changes (0.1 mA to 0.2 mA more supply current per copy). The supply current is at the small-signal level and includes the driver.
 
 .. table:: Staircase trials
 
