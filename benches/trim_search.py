@@ -11,7 +11,6 @@ from pa60meas import spice  # noqa: E402
 from pa60meas.fourier import MeasurementError  # noqa: E402
 from pa60meas.trim import first_rise, read_code, window_mean  # noqa: E402
 
-TOP = ROOT / "spice" / "pa60.spice"
 LOGIC = ROOT / "logic" / "pa60_trim.sv"
 TRIM_TEMP = 27
 TRIM_VDD = 1.2
@@ -25,9 +24,7 @@ IQ_WINDOW = 100e-9
 
 
 def trim_deck_head(corner, title, temp=TRIM_TEMP, vdd=TRIM_VDD):
-    return "\n".join([title, corner.header.rstrip(), f".temp {temp}", f".param vdd={vdd}",
-                      f".include {corner.netlist}",
-                      f".include {TOP}"]) + "\n"
+    return corner.deck_head(title, temp, vdd)
 
 
 def tester_lines(trim_ref=TRIM_REF, adaptive=True):

@@ -1,6 +1,7 @@
 import numpy as np
 
 from .fourier import MeasurementError
+from .spice import load_table
 
 
 def mixed_mode(s4):
@@ -52,14 +53,7 @@ def worst(values, labels):
 
 def read_four_port(path):
     """Frequencies and (n, 4, 4) S-matrix from wrdata of s_1_1 .. s_4_4, row by row."""
-    from pathlib import Path
-    path = Path(path)
-    if not path.exists():
-        raise MeasurementError(f"missing s-parameter file {path}")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasurementError(f"unreadable s-parameter file {path}: {error}") from None
+    data = load_table(path, "s-parameter")
     if data.shape[1] != 48 or data.shape[0] < 2:
         raise MeasurementError(f"{path} has shape {data.shape}, expected 48 columns of 16 complex traces")
     freq = data[:, 0]

@@ -34,15 +34,21 @@ def run(deck, workdir, name, timeout=1800):
     return text
 
 
+def load_table(path, kind="data"):
+    """Numbers of a whitespace table as a 2-D array; fails on a missing or unreadable file."""
+    path = Path(path)
+    if not path.exists():
+        raise MeasurementError(f"missing {kind} file {path}")
+    try:
+        return np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasurementError(f"unreadable {kind} file {path}: {error}") from None
+
+
 def read_wrdata(path, columns):
     """Read an ngspice wrdata file of (x, y) pairs into named arrays."""
     path = Path(path)
-    if not path.exists():
-        raise MeasurementError(f"missing data file {path}")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasurementError(f"unreadable data file {path}: {error}") from None
+    data = load_table(path)
     if data.shape[0] < 2 or data.shape[1] != 2 * len(columns):
         raise MeasurementError(f"{path} has shape {data.shape}, expected {2 * len(columns)} columns")
     # a breakpoint can be written twice at one time; the later row holds the accepted point
