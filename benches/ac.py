@@ -6,7 +6,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from rfbench import F0, LOAD_OHMS, SOURCE_OHMS, Corner, fixture, print_figures  # noqa: E402
-from trim_search import MeasurementError, search  # noqa: E402
+from pa60meas.errors import MeasurementError  # noqa: E402
+from trim_search import search  # noqa: E402
 from pa60meas import spice  # noqa: E402
 
 

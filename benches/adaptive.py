@@ -5,7 +5,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from compress import compression  # noqa: E402
 from rfbench import Corner, print_figures  # noqa: E402
-from trim_search import MeasurementError, search_details  # noqa: E402
+from pa60meas.errors import MeasurementError  # noqa: E402
+from trim_search import search_details  # noqa: E402
 
 
 def main():

@@ -4,7 +4,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from rfbench import DRIVER_COLLECTORS, Corner, print_figures, run_levels  # noqa: E402
-from trim_search import MeasurementError, search  # noqa: E402
+from pa60meas.errors import MeasurementError  # noqa: E402
+from trim_search import search  # noqa: E402
 from pa60meas.compression import one_db_point  # noqa: E402
 
 SMALL_SIGNAL_DBM = -40.0

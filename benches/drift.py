@@ -4,7 +4,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from rfbench import Corner, print_figures  # noqa: E402
-from trim_search import TRIM_VDD, MeasurementError, run_phases, search_details  # noqa: E402
+from pa60meas.errors import MeasurementError  # noqa: E402
+from trim_search import TRIM_VDD, run_phases, search_details  # noqa: E402
 
 
 def main():

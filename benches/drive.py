@@ -4,7 +4,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from rfbench import OUTPUT_COLLECTORS, OUTPUT_EMITTERS, Corner, print_figures, run_levels  # noqa: E402
-from trim_search import MeasurementError, search  # noqa: E402
+from pa60meas.errors import MeasurementError  # noqa: E402
+from trim_search import search  # noqa: E402
 from pa60meas.fourier import wrap_degrees  # noqa: E402
 
 SMALL_SIGNAL_DBM = -40.0

@@ -11,7 +11,8 @@ from rfbench import F0, LOAD_OHMS, Corner, code_sources, rf_pwl  # noqa: E402
 from trim_search import search  # noqa: E402
 
 from pa60meas import spice  # noqa: E402
-from pa60meas.fourier import MeasurementError, harmonic, largest_tone, power_dbm  # noqa: E402
+from pa60meas.errors import MeasurementError  # noqa: E402
+from pa60meas.fourier import harmonic, largest_tone, power_dbm  # noqa: E402
 from pa60meas.loopgain import largest, loop_gain, period_average, settling_time, whole_period_mean  # noqa: E402
 
 PERIOD = 1 / F0

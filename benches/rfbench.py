@@ -10,7 +10,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from pa60meas import spice  # noqa: E402
-from pa60meas.fourier import MeasurementError, harmonic, power_dbm, wrap_degrees  # noqa: E402
+from pa60meas.errors import MeasurementError  # noqa: E402
+from pa60meas.fourier import harmonic, power_dbm, wrap_degrees  # noqa: E402
 
 F0 = 60e9
 TOP = ROOT / "spice" / "pa60.spice"

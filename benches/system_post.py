@@ -5,7 +5,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from pa60meas.fourier import MeasurementError, harmonic, power_dbm  # noqa: E402
+from pa60meas.errors import MeasurementError  # noqa: E402
+from pa60meas.fourier import harmonic, power_dbm  # noqa: E402
 from pa60meas.spice import read_wrdata  # noqa: E402
 from pa60meas.trim import first_rise, read_code  # noqa: E402
 

@@ -4,7 +4,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from rfbench import Corner, print_figures  # noqa: E402
-from trim_search import MeasurementError, run_phases, search_details  # noqa: E402
+from pa60meas.errors import MeasurementError  # noqa: E402
+from trim_search import run_phases, search_details  # noqa: E402
 
 TARGET = 8.0e-3
 MID_CODE = 16

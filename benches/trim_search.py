@@ -8,7 +8,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from pa60meas import spice  # noqa: E402
-from pa60meas.fourier import MeasurementError  # noqa: E402
+from pa60meas.errors import MeasurementError  # noqa: E402
 from pa60meas.trim import first_rise, read_code, window_mean  # noqa: E402
 
 LOGIC = ROOT / "logic" / "pa60_trim.sv"

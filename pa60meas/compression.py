@@ -1,6 +1,6 @@
 import math
 
-from .fourier import MeasurementError
+from .errors import MeasurementError
 
 
 def one_db_point(gain_at, pin_low, pin_high, small_signal_gain, tolerance=0.02, max_steps=12, known=None):

@@ -1,8 +1,6 @@
 import numpy as np
 
-
-class MeasurementError(ValueError):
-    pass
+from .errors import MeasurementError
 
 
 def _check_trace(t, v):

@@ -2,7 +2,8 @@ import math
 
 import numpy as np
 
-from .fourier import MeasurementError, _check_trace
+from .errors import MeasurementError
+from .fourier import _check_trace
 
 
 def loop_gain(open_step, closed_step):

@@ -1,6 +1,6 @@
 import numpy as np
 
-from .fourier import MeasurementError
+from .errors import MeasurementError
 from .spice import load_table
 
 

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from .fourier import MeasurementError
+from .errors import MeasurementError
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck

@@ -1,6 +1,7 @@
 import numpy as np
 
-from .fourier import MeasurementError, _check_trace
+from .errors import MeasurementError
+from .fourier import _check_trace
 
 
 def first_rise(t, v, threshold):

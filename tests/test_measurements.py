@@ -2,7 +2,8 @@ import numpy as np
 import pytest
 
 from pa60meas.compression import one_db_point
-from pa60meas.fourier import MeasurementError, harmonic, power_dbm, wrap_degrees
+from pa60meas.errors import MeasurementError
+from pa60meas.fourier import harmonic, power_dbm, wrap_degrees
 from pa60meas.loopgain import largest, loop_gain, period_average, settling_time, whole_period_mean
 from pa60meas.sparams import mixed_mode, mu_factor, rollett_k, worst
 from pa60meas.spice import read_wrdata, measures

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from pa60meas.fourier import MeasurementError
+from pa60meas.errors import MeasurementError
 from pa60meas.trim import first_rise, read_code, window_mean
 
 
