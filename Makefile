@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-all: netlists logic
+all: netlists logic layout
 
 netlists: $(NETLISTS)
 
@@ -15,6 +15,23 @@ build/netlist/%.spice: cells/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) $<
 	@grep -q '^\.subckt $*' $@ || { echo "no subckt in $@"; rm -f $@; exit 1; }
 	@! grep -q 'IS MISSING' $@ || { echo "missing symbol in $@"; rm -f $@; exit 1; }
+
+# the core's lvs schematic: leaf netlists and the core's wiring, without the estimated wire loads
+CORE_LEAVES := pa60_driver pa60_output pa60_adaptive_bias pa60_bias_dac
+build/netlist/pa60_core.spice: $(CORE_LEAVES:%=build/netlist/%.spice) spice/pa60_core.spice
+	cat $^ | grep -v cparasitic > $@
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+layout: build/layout/pa60_core.gds build/netlist/pa60_core.spice
+
+build/layout/pa60_core.gds: layout/pa60_core.tcl layout/npn_cells.py layout/extblock.py
+	@rm -rf $(@D) && mkdir -p $(@D)
+	$(PYTHON_EXE) layout/npn_cells.py $(@D) 1 2 5 10
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/pa60_core.tcl > magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
 
 logic: build/logic/pa60_trim.vvp
 
@@ -34,4 +51,4 @@ test: unit signoff
 system: all
 	signoff sim signoff/pa60.toml system --corner tt
 
-.PHONY: all netlists logic unit signoff test system
+.PHONY: all netlists logic layout unit signoff test system
