@@ -95,6 +95,10 @@ proc stack {x y from to} {
             pad via$level $x $y 0.15
         }
     }
+    # metal left alone between two vias is stretched to its minimum area
+    for {set level [expr {$from + 1}]} {$level < $to} {incr level} {
+        if {$level < 5} {rect metal$level [expr {$x - 0.15}] [expr {$y - 0.25}] [expr {$x + 0.15}] [expr {$y + 0.25}]}
+    }
 }
 
 # device cells: each records its box and its pins {name x y side}, Metal2 at an up pin, Metal4 at a down pin
@@ -291,9 +295,28 @@ proc tap {kind side} {
 }
 
 # rows: each item is {cell name mirror pin net ...}; pins of one name take the same net
+# a tie goes in every 12 um of a row with transistors or resistors, for the latch-up rules
 set rows {}
 proc row {items {well ""}} {
-    global rows
+    global rows cell_keep device_gap
+    if {[llength [lsearch -all -not -glob [lmap entry $items {lindex $entry 0}] cmim_*]] > 0} {
+        set kind [expr {$well eq "nwell" ? "n" : "p"}]
+        set net [expr {$well eq "nwell" ? "vcc" : "vss"}]
+        set spaced {}
+        set run 0.0
+        set count 0
+        foreach entry $items {
+            lassign $cell_keep([lindex $entry 0]) k1 k2 k3 k4
+            if {$run + $k3 - $k1 > 12.0 && ![string match tap_* [lindex $entry 0]]} {
+                lappend spaced [item [tap $kind [expr {$count % 2 ? "up" : "down"}]] tie_[llength $rows]_$count T $net]
+                incr count
+                set run 0.0
+            }
+            lappend spaced $entry
+            set run [expr {[string match tap_* [lindex $entry 0]] ? 0.0 : $run + $k3 - $k1 + $device_gap}]
+        }
+        set items $spaced
+    }
     lappend rows [list $items $well]
 }
 
