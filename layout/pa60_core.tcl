@@ -130,18 +130,26 @@ proc mos {type w l {fingers 1}} {
     if {[info exists cell_pins($cell)]} {return $cell}
     load $cell -silent
     set width [expr {$w / double($fingers)}]
-    sg13g2::${type}_draw [dict merge [sg13g2::${type}_defaults] [list w $width l $l nf $fingers botc 0 topc 1 guard 0]]
+    sg13g2::${type}_draw [dict merge [sg13g2::${type}_defaults] [list w $width l $l nf $fingers botc 0 topc 1 guard 0 conn_gates 1 viagate 0]]
     save $cell
     select top cell
     set bottom [lindex [box values] 1]
     set pins {}
     set strips {}
+    set gates {}
     foreach label [labels_of $cell] {
         lassign $label name x y
         switch -glob $name {
-            G* {lappend pins [list G $x $y up]}
+            G* {lappend gates [list $x $y]}
             [DS]* {lappend strips [list $x $y]}
         }
+    }
+    # gates join on Metal1 and leave through a Via1 above the device, clear of the strips' Metal2
+    foreach gate $gates {
+        lassign $gate x y
+        rect metal1 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$y + 0.75}]
+        stack $x [expr {$y + 0.6}] 1 2
+        lappend pins [list G $x [expr {$y + 0.6}] up]
     }
     # the generator leaves the last strip of an even finger count unlabelled, so strips are
     # counted from the first two: D, S, D, ... from the left
