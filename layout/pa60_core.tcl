@@ -130,7 +130,7 @@ proc mos {type w l {fingers 1}} {
     if {[info exists cell_pins($cell)]} {return $cell}
     load $cell -silent
     set width [expr {$w / double($fingers)}]
-    sg13g2::${type}_draw [dict merge [sg13g2::${type}_defaults] [list w $width l $l nf $fingers botc 0 topc 1 guard 0 conn_gates 1 viagate 0]]
+    sg13g2::${type}_draw [dict merge [sg13g2::${type}_defaults] [list w $width l $l nf $fingers botc 0 topc 1 guard 0 conn_gates [expr {$fingers > 1}] viagate 0 polycov 50]]
     save $cell
     select top cell
     set bottom [lindex [box values] 1]
@@ -162,6 +162,7 @@ proc mos {type w l {fingers 1}} {
         # alternate strips leave at two heights so that their via pads clear each other
         set exit [expr {$bottom - 0.4 - 0.55 * ($index % 2)}]
         rect metal2 [expr {$x - 0.1}] $exit [expr {$x + 0.1}] $y
+        rect metal1 [expr {$x - 0.13}] [expr {$y - 0.4}] [expr {$x + 0.13}] $y
         stack $x $exit 2 4
         lappend pins [list $name $x $exit down]
     }
@@ -189,6 +190,10 @@ proc rppd {w l {ends split}} {
     }
     set top $end(R1)
     set bottom $end(R2)
+    # a narrow resistor's end pad is under the Metal2 minimum area
+    foreach y [list $top $bottom] {
+        rect metal2 -0.15 [expr {$y - 0.25}] 0.15 [expr {$y + 0.25}]
+    }
     if {$ends eq "split"} {
         stack 0 $bottom 2 4
         set pins [list [list R1 0 $top up] [list R2 0 $bottom down]]
