@@ -33,6 +33,9 @@ build/layout/pa60_core.gds: layout/pa60_core.tcl layout/npn_cells.py layout/extb
 	  || { tail -20 magic.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
 
+doc/pa60_core.png: build/layout/pa60_core.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@ 700
+
 logic: build/logic/pa60_trim.vvp
 
 build/logic/pa60_trim.vvp: logic/pa60_trim.sv

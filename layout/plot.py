@@ -11,6 +11,8 @@ def main():
     view.load_layout(gds, True)
     view.max_hier()
     view.add_missing_layers()
+    view.set_config("text-visible", "false")
+    view.set_config("grid-visible", "false")
     if len(sys.argv) > 7:
         import klayout.db as db
         view.zoom_box(db.DBox(*[float(v) for v in sys.argv[4:8]]))
