@@ -9,7 +9,7 @@ from ac import band_edges, transducer_gain_db  # noqa: E402
 from rfbench import F0, LOAD_OHMS, SOURCE_OHMS, TOP, Corner, code_sources, print_figures  # noqa: E402
 from trim_search import TRIM_TEMP, TRIM_VDD  # noqa: E402
 from pa60meas import spice  # noqa: E402
-from pa60meas.fourier import MeasurementError  # noqa: E402
+from pa60meas.errors import MeasurementError  # noqa: E402
 from pa60meas.trim import window_mean  # noqa: E402
 
 TARGET = 8.0e-3

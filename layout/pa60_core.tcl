@@ -30,12 +30,12 @@ set bias_nmos {4.0 2.0}
 set bleed_count 5
 set bias_sink {{4.0 2.0} {4.0 2.0} {4.0 2.0} {4.0 2.0} {2.0 2.0}}
 set detector_count 4
-set detector_coupling 2.5
+set detector_coupling 4.0
 set detector_bias {0.5 19.3}
 set detector_stopper {1.0 1.0}
-set detector_degeneration {1.0 3.5}
+set detector_degeneration {1.0 1.75}
 set detector_supply {0.5 222.0 6}
-set detector_ref_nx 10
+set detector_ref_nx 1
 set detector_ref_count 2
 set enable_nmos {1.0 0.13}
 set inverter_pmos {1.0 0.13}

@@ -144,3 +144,44 @@ Because the 12.5 ohm ballast breaks the trim budget (9.2% against 6%), this set 
 that can be signed off. It shows that the pair itself can deliver 9 dBm once its average current is
 free to follow the swing, and that the limit lies in the ballast's envelope drop, not in the load,
 the driver or vb_out at tt.
+
+Detector biased near conduction
+-------------------------------
+
+The detector current was probed on the staircase at tt with a sense source in the detector
+collectors. With the bias string of 20 emitters the detector idled at 0.26 uA a device, and its summed
+current was only 12 uA at -22 dBm of drive and 57 uA at 6 dBm of output, against the 500 uA that
+the reference carries. Its dead zone (the base swing needed before a degenerated device conducts)
+was near 0.2 V, while the 9 fF coupling put about a fifth of the collector swing on the bases. The
+cause of the early 1 dB point is therefore the detector's bias and coupling, and the 100 ohm ballast
+is kept, because it sets both the trim matching and the open-loop figure that adaptive_gain compares
+against.
+
+.. table:: Detector trials on the staircase (ballast 100 ohm, tt unless noted)
+
+   ==================================================== ========= ============= ==========================
+   change                                               corner    OP1dB (dBm)   gain against drive
+   ==================================================== ========= ============= ==========================
+   none (bias string 20 emitters, 9 fF, 910 ohm)        tt        -2.75         falls from -22 dBm
+   24 fF, 455 ohm, mirror x2                            tt        8.66          rises 1.0 dB, then falls
+   37 fF, 455 ohm, mirror x2                            tt        8.55          rises 1.6 dB
+   24 fF, 455 ohm                                       tt        0.39          dips 1 dB at -22 dBm
+   24 fF, 455 ohm, mirror x2, bias string 2 emitters    tt        8.52          rises 2.1 dB
+   24 fF, 455 ohm, mirror x2, bias string 1 emitter     tt        above 6.8     rises 2.4 dB
+   bias string 1 emitter alone                          tt        1.53          falls from -22 dBm
+   24 fF, 455 ohm, bias string 2 emitters               tt        8.39          within 0.35 dB to 7 dBm
+   24 fF, 455 ohm, bias string 2 emitters               slow_cold -0.13         falls 1.8 dB by 6 dBm
+   ==================================================== ========= ============= ==========================
+
+The last two rows are the change taken into the cell: coupling capacitors of 4 um by 4 um (24 fF),
+emitter degeneration halved to 455 ohm, and the bias string cut from two Nx = 10 devices to two
+Nx = 1 devices, so that each detector device idles near 2 uA (19 uA in all, 4% of the reference
+current, which the trim takes out). The slow_cold run used the untrimmed code 27 and therefore ran at
+6.5 mA, the low cold current of the PTAT reference, which the reference's own temperature change
+must fix.
+
+With the compress bench at tt the change gives 8.30 dBm, 8.33 dBm from above, a difference of
+0.03 dB between the two sweeps. The stability bench at the four corners gave a least K of 2.16
+and a least mu of 1.061 (fast_cold, differential mode), both higher than before, since the
+detector's input now damps the collectors. On the extracted core the core_gain figure at
+slow_hot fell from 15.91 dB to 14.31 dB with the larger coupling capacitors.
