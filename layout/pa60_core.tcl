@@ -1,7 +1,7 @@
 # pa60_core drawn in rows of devices with a routing channel between rows.
-# Pins that leave a device upward are brought to Metal2, downward to Metal4; each channel
-# carries one Metal3 track a net, and nets that meet in several channels join on a Metal4
-# spine left of the rows. Run from build/layout with the kit's magicrc.
+# Pins that leave a device upward are brought to Metal2, downward to Metal4. Every net's Metal3
+# track in each channel and every Metal4 spine is given in the tables below the device sizes.
+# Run from build/layout with the kit's magicrc.
 
 # output pair
 set output_count 8
@@ -31,7 +31,7 @@ set bleed_count 5
 set bias_sink {{4.0 2.0} {4.0 2.0} {4.0 2.0} {4.0 2.0} {2.0 2.0}}
 set detector_count 4
 set detector_coupling 4.0
-set detector_bias {0.5 19.3}
+set detector_bias {0.5 19.3 2}
 set detector_stopper {1.0 1.0}
 set detector_degeneration {1.0 1.75}
 set detector_supply {0.5 222.0 6}
@@ -65,6 +65,45 @@ set spine_width 0.3
 set stub_width 0.2
 set device_gap 1.2
 set channel_margin 0.8
+
+# detector coupling lines rise on Metal4 through the gap between the first two bypass capacitors
+set detector_spine 22.4
+
+# tracks of each channel from its floor: a net per track, or nets whose spans leave a gap;
+# "-" keeps a track empty beside an rf line
+set channel_tracks {
+    0 {d_nd}
+    1 {d_nd ib_output vcc}
+    2 {d_ns d_nd d_nbias d_nb d_na d_ct4 d_ct3 d_ct2 d_ct1 d_ct0 d_cb4 d_cb3 d_cb2 d_cb1 d_cb0 ib_driver vcc}
+    3 {d_ns d_nd d_na d_d4 d_d3 d_d2 d_d1 d_d0 d_ct4 d_ct3 d_ct2 d_ct1 d_ct0 d_cb4 d_cb3 d_cb2 d_cb1 d_cb0
+       code4 code3 code2 code1 code0 vss vcc}
+    4 {d_ns d_nd d_nbias d_d4 d_d3 d_d2 d_d1 d_d0 d_ct4 d_ct3 d_ct2 d_ct1 d_ct0 d_cb4 d_cb3 d_cb2 d_cb1 d_cb0
+       code4 code3 code2 code1 code0 vss}
+    5 {d_nd d_nbias d_d4 d_d3 d_d2 d_d1 vss}
+    6 {d_nbias d_nb vss d_ne}
+    7 {{d_nb a_rdet_1 a_rdet_3 a_rdet_5 a_rbb_1 vb_out} d_na vss}
+    8 {a_vdet a_nbb a_g a_enb vss ib_output vcc {a_rdet_2 a_rdet_4}}
+    9 {adaptive_en a_nbb a_g a_enb vss ib_output vcc}
+    10 {{adaptive_en a_edn1 a_edn2 a_edn3 a_edn4} a_vdet {a_g a_bn1 a_bn2 a_bn3 a_bn4} vss ib_output vcc
+        {a_bp4 a_bp3 a_bp2 a_bp1 a_er1 a_er2} {a_edp4 a_edp3 a_edp2 a_edp1} {a_rbp_1 a_rbn_1}}
+    11 {a_vdet a_g {a_bp a_bn} vss ib_output}
+    12 {{a_bp a_bn} vss {o_ep4 o_ep3 o_ep2 o_ep1 o_en1 o_en2 o_en3 o_en4} - {pa_in_p pa_in_n}}
+    13 {{pa_out_p pa_out_n} - vss {o_ep5 o_en5} {o_ep6 o_en6} {o_ep7 o_en7} {o_ep8 o_en8}}
+    14 {vss {ib_driver vb_driver} - {drv_in_p drv_in_n}}
+    15 {{drv_out_p drv_out_n} - vss ib_driver}
+}
+
+# spines left of the rows, from the rows outward; vss lies between ib_output and ib_driver as their shield
+set spine_slots {vcc ib_output vss ib_driver a_vdet a_g a_nbb a_enb adaptive_en
+    d_nd d_na d_nb d_nbias d_ns d_d0 d_d1 d_d2 d_d3 d_d4
+    d_ct0 d_ct1 d_ct2 d_ct3 d_ct4 d_cb0 d_cb1 d_cb2 d_cb3 d_cb4 code0 code1 code2 code3 code4}
+set spine_at [list a_bp [expr {-$detector_spine}] a_bn $detector_spine]
+
+# rf lines: the side of the axis each one serves, where its port label sits, and the pairs that
+# cross the axis to reach the neutralization capacitors
+set port_edges {pa_in_p left pa_in_n right pa_out_p left pa_out_n right
+    drv_in_p left drv_in_n right drv_out_p left drv_out_n right}
+set crossings {pa_out_p left pa_out_n right drv_out_p left drv_out_n right}
 
 source npn_cells.tcl
 drc off
@@ -311,7 +350,7 @@ proc tap {kind side} {
 # a tie goes in every 12 um of a row with transistors or resistors, for the latch-up rules
 set rows {}
 proc row {items {well ""}} {
-    global rows cell_keep device_gap
+    global rows device_gap
     if {[llength [lsearch -all -not -glob [lmap entry $items {lindex $entry 0}] cmim_*]] > 0} {
         set kind [expr {$well eq "nwell" ? "n" : "p"}]
         set net [expr {$well eq "nwell" ? "vcc" : "vss"}]
@@ -319,18 +358,30 @@ proc row {items {well ""}} {
         set run 0.0
         set count 0
         foreach entry $items {
-            lassign $cell_keep([lindex $entry 0]) k1 k2 k3 k4
-            if {$run + $k3 - $k1 > 12.0 && ![string match tap_* [lindex $entry 0]]} {
+            lassign [keep_of $entry] k1 k2 k3 k4
+            set open [expr {![string match tap_* [lindex $entry 0]] && [lindex $entry 0] ne "gap"}]
+            if {$run + $k3 - $k1 > 12.0 && $open} {
                 lappend spaced [item [tap $kind [expr {$count % 2 ? "up" : "down"}]] tie_[llength $rows]_$count T $net]
                 incr count
                 set run 0.0
             }
             lappend spaced $entry
-            set run [expr {[string match tap_* [lindex $entry 0]] ? 0.0 : $run + $k3 - $k1 + $device_gap}]
+            set run [expr {$open ? $run + $k3 - $k1 + $device_gap : 0.0}]
         }
         set items $spaced
     }
     lappend rows [list $items $well]
+}
+
+# empty width in a row, to keep it symmetric about the axis
+proc gap {width} {
+    return [list gap $width 0 {}]
+}
+
+proc keep_of {entry} {
+    global cell_keep
+    if {[lindex $entry 0] eq "gap"} {return [list 0.0 0.0 [lindex $entry 1] 0.0]}
+    return $cell_keep([lindex $entry 0])
 }
 
 proc item {cell name args} {
@@ -342,10 +393,10 @@ proc item {cell name args} {
     return [list $cell $name $mirror $args]
 }
 
-# placement, channels and spines
-proc build {top ports spine_order} {
+# placement, channel tracks and spines, all from the tables above
+proc build {top ports} {
     global rows cell_box cell_keep cell_pins device_gap track_pitch track_width spine_pitch spine_width
-    global channel_margin stub_width
+    global channel_margin stub_width channel_tracks spine_slots spine_at crossings port_edges
     load $top -silent
     set count [llength $rows]
 
@@ -355,7 +406,7 @@ proc build {top ports spine_order} {
         lassign [lindex $rows $r] items well
         set width [expr {-$device_gap}]
         foreach entry $items {
-            lassign $cell_keep([lindex $entry 0]) k1 k2 k3 k4
+            lassign [keep_of $entry] k1 k2 k3 k4
             set width [expr {$width + $k3 - $k1 + $device_gap}]
         }
         set cursor [expr {-$width / 2.0}]
@@ -364,12 +415,14 @@ proc build {top ports spine_order} {
         set height 0.0
         foreach entry $items {
             lassign $entry cell name mirror nets
-            lassign $cell_box($cell) m1 m2 m3 m4
-            lassign $cell_keep($cell) k1 k2 k3 k4
-            set ll [expr {$mirror ? $cursor + $k3 - $m3 : $cursor + $m1 - $k1}]
-            lappend placed [list $cell $name $mirror $nets $ll [expr {$m2 - $k2}]]
+            lassign [keep_of $entry] k1 k2 k3 k4
+            if {$cell ne "gap"} {
+                lassign $cell_box($cell) m1 m2 m3 m4
+                set ll [expr {$mirror ? $cursor + $k3 - $m3 : $cursor + $m1 - $k1}]
+                lappend placed [list $cell $name $mirror $nets $ll [expr {$m2 - $k2}]]
+                set height [expr {max($height, $k4 - $k2)}]
+            }
             set cursor [expr {$cursor + $k3 - $k1 + $device_gap}]
-            set height [expr {max($height, $k4 - $k2)}]
         }
         set row_items($r) $placed
         set row_height($r) $height
@@ -389,7 +442,7 @@ proc build {top ports spine_order} {
                 set net [dict get $nets $pin_name]
                 set gx [expr {$mirror ? $ll + $m3 - $x : $ll + $x - $m1}]
                 set gy [expr {$y - $m2 + $lift}]
-                lappend $side\($r) [list $net $gx $gy]
+                lappend $side\($r) [list $net $gx $gy $name]
             }
         }
     }
@@ -397,69 +450,107 @@ proc build {top ports spine_order} {
     # channel c lies under row c: down pins of row c and up pins of row c - 1
     for {set c 0} {$c <= $count} {incr c} {
         set members($c) {}
-        if {$c < $count} {foreach pin $down($c) {lappend members($c) [list {*}$pin down]}}
-        if {$c > 0} {foreach pin $up([expr {$c - 1}]) {lappend members($c) [list {*}$pin up]}}
+        if {$c < $count} {
+            foreach pin $down($c) {
+                lassign $pin net x py name
+                lappend members($c) [list $net $x $py down $c $name]
+            }
+        }
+        if {$c > 0} {
+            foreach pin $up([expr {$c - 1}]) {
+                lassign $pin net x py name
+                lappend members($c) [list $net $x $py up [expr {$c - 1}] $name]
+            }
+        }
         foreach pin $members($c) {dict set used([lindex $pin 0]) $c 1}
     }
-    set spines {}
-    foreach net [array names used] {
-        if {[dict size $used($net)] > 1} {lappend spines $net}
+
+    # spines: named slots left of the widest row, or a fixed x
+    set slot 0
+    foreach net $spine_slots {
+        set spine_x($net) [expr {$left_edge - 2.0 - $slot * $spine_pitch}]
+        incr slot
     }
-    set ordered {}
-    foreach net $spine_order {if {$net in $spines} {lappend ordered $net}}
-    foreach net [lsort $spines] {if {$net ni $ordered} {lappend ordered $net}}
-    set index 0
-    foreach net $ordered {
-        set spine_x($net) [expr {$left_edge - 2.0 - $index * $spine_pitch}]
-        incr index
+    foreach {net x} $spine_at {set spine_x($net) $x}
+    foreach net [array names used] {
+        if {[dict size $used($net)] > 1 && ![info exists spine_x($net)]} {error "$net reaches several channels and has no spine"}
     }
 
     set y 0.0
+    set half [expr {$track_width / 2.0}]
     for {set c 0} {$c <= $count} {incr c} {
-        # left-edge track assignment
+        set tracks [dict get $channel_tracks $c]
+        array unset track
+        set index 0
+        foreach entry $tracks {
+            foreach net $entry {if {$net ne "-"} {set track($net) $index}}
+            incr index
+        }
+
+        # span of each net over its own pins, out to its spine or its port's edge
         set spans [dict create]
         foreach pin $members($c) {
-            lassign $pin net x
-            if {[dict exists $spans $net]} {
-                lassign [dict get $spans $net] lo hi
-                dict set spans $net [list [expr {min($lo, $x - 0.3)}] [expr {max($hi, $x + 0.3)}]]
-            } else {
-                dict set spans $net [list [expr {$x - 0.3}] [expr {$x + 0.3}]]
+            lassign $pin net x py side r
+            if {![info exists track($net)]} {error "channel $c: $net has no track"}
+            set lo [expr {$x - 0.3}]
+            set hi [expr {$x + 0.3}]
+            if {[dict exists $crossings $net]} {
+                # a crossed line spans only its own half; the far pin is reached below
+                if {($x < 0) != ([dict get $crossings $net] eq "left")} {continue}
             }
+            if {[dict exists $spans $net]} {
+                lassign [dict get $spans $net] a b
+                set lo [expr {min($a, $lo)}]
+                set hi [expr {max($b, $hi)}]
+            }
+            dict set spans $net [list $lo $hi]
+            if {[dict exists $port_edges $net]} {set edge_row($net) $r}
+        }
+        foreach net [array names track] {
+            if {![dict exists $spans $net]} {error "channel $c: $net has a track and no pin"}
         }
         foreach net [dict keys $spans] {
-            if {[info exists spine_x($net)]} {
-                lassign [dict get $spans $net] lo hi
-                dict set spans $net [list [expr {$spine_x($net) - 0.3}] $hi]
-            }
-        }
-        set order [lsort -real -index 1 [lmap net [dict keys $spans] {list $net [lindex [dict get $spans $net] 0]}]]
-        set ends {}
-        foreach pair $order {
-            set net [lindex $pair 0]
             lassign [dict get $spans $net] lo hi
-            set slot -1
-            for {set k 0} {$k < [llength $ends]} {incr k} {
-                if {[lindex $ends $k] + 0.5 < $lo} {set slot $k; break}
+            if {[info exists spine_x($net)]} {
+                set lo [expr {min($lo, $spine_x($net) - 0.3)}]
+                set hi [expr {max($hi, $spine_x($net) + 0.3)}]
             }
-            if {$slot < 0} {set slot [llength $ends]; lappend ends $hi} else {lset ends $slot $hi}
-            set track($net) $slot
+            if {[dict exists $port_edges $net]} {
+                lassign $row_span($edge_row($net)) e1 e2
+                if {[dict get $port_edges $net] eq "left"} {set lo $e1} else {set hi $e2}
+            }
+            dict set spans $net [list $lo $hi]
         }
-        set tracks [llength $ends]
-        set height [expr {2 * $channel_margin + max(1, $tracks) * $track_pitch}]
-        set half [expr {$track_width / 2.0}]
+
+        # nets sharing a track must leave a gap
+        foreach entry $tracks {
+            set sorted [lsort -real -index 1 [lmap net [lsearch -all -inline -not $entry -] {list $net [lindex [dict get $spans $net] 0]}]]
+            for {set k 1} {$k < [llength $sorted]} {incr k} {
+                set before [lindex $sorted [expr {$k - 1}] 0]
+                set after [lindex $sorted $k 0]
+                if {[lindex [dict get $spans $before] 1] + 0.5 > [lindex [dict get $spans $after] 0]} {
+                    error "channel $c: $before and $after overlap on one track"
+                }
+            }
+        }
+
+        set height [expr {2 * $channel_margin + max(1, [llength $tracks]) * $track_pitch}]
         foreach net [dict keys $spans] {
             lassign [dict get $spans $net] lo hi
             set ty [expr {$y + $channel_margin + ($track($net) + 0.5) * $track_pitch}]
             rect metal3 $lo [expr {$ty - $half}] $hi [expr {$ty + $half}]
-            set track_y($c,$net) $ty
+            set track_y($net) $ty
             if {[info exists spine_x($net)]} {
                 pad via3 $spine_x($net) $ty 0.15
                 lappend spine_ys($net) $ty
             }
             if {$net in $ports && ![info exists labelled($net)]} {
                 set labelled($net) 1
-                box values [q [expr {$hi - 0.2}]]um [q [expr {$ty - 0.1}]]um [q [expr {$hi - 0.1}]]um [q [expr {$ty + 0.1}]]um
+                if {[dict exists $port_edges $net] && [dict get $port_edges $net] eq "left"} {
+                    box values [q [expr {$lo + 0.1}]]um [q [expr {$ty - 0.1}]]um [q [expr {$lo + 0.2}]]um [q [expr {$ty + 0.1}]]um
+                } else {
+                    box values [q [expr {$hi - 0.2}]]um [q [expr {$ty - 0.1}]]um [q [expr {$hi - 0.1}]]um [q [expr {$ty + 0.1}]]um
+                }
                 label $net c metal3
             }
         }
@@ -467,13 +558,17 @@ proc build {top ports spine_order} {
 
         # up stubs of the row below, down stubs of this row
         foreach pin $members($c) {
-            lassign $pin net x py side
-            set ty $track_y($c,$net)
+            lassign $pin net x py side r name
+            set ty $track_y($net)
+            set gy [expr {$side eq "up" ? $py : $py + $base}]
+            if {[dict exists $crossings $net] && ($x < 0) != ([dict get $crossings $net] eq "left")} {
+                cross $net $x $gy $ty [dict get $spans $net] [dict get $crossings $net]
+                continue
+            }
             if {$side eq "up"} {
-                rect metal2 [expr {$x - $stub_width / 2}] $py [expr {$x + $stub_width / 2}] [expr {$ty + 0.1}]
+                rect metal2 [expr {$x - $stub_width / 2}] $gy [expr {$x + $stub_width / 2}] [expr {$ty + 0.1}]
                 pad via2 $x $ty 0.15
             } else {
-                set gy [expr {$py + $base}]
                 rect metal4 [expr {$x - $stub_width / 2}] [expr {$ty - 0.1}] [expr {$x + $stub_width / 2}] $gy
                 pad via3 $x $ty 0.15
             }
@@ -502,20 +597,20 @@ proc build {top ports spine_order} {
         # up pins of this row sit at their y above the base
         set shifted {}
         foreach pin $up($c) {
-            lassign $pin net x py
-            lappend shifted [list $net $x [expr {$py + $base}]]
+            lassign $pin net x py name
+            lappend shifted [list $net $x [expr {$py + $base}] $name]
         }
         set up($c) $shifted
         set members([expr {$c + 1}]) [lmap pin $members([expr {$c + 1}]) {
-            lassign $pin net x py side
+            lassign $pin net x py side r name
             if {$side eq "up"} {set py [expr {$py + $base}]}
-            list $net $x $py $side
+            list $net $x $py $side $r $name
         }]
         set y [expr {$base + $row_height($c) + $channel_margin}]
     }
 
     # spines
-    foreach net $ordered {
+    foreach net [array names spine_ys] {
         set ys [lsort -real $spine_ys($net)]
         set x $spine_x($net)
         rect metal4 [expr {$x - $spine_width / 2}] [expr {[lindex $ys 0] - 0.15}] [expr {$x + $spine_width / 2}] [expr {[lindex $ys end] + 0.15}]
@@ -527,6 +622,29 @@ proc build {top ports spine_order} {
     }
     foreach net $ports {
         if {![info exists labelled($net)]} {error "port $net has no wire"}
+    }
+}
+
+# far pin of a crossed line, an up pin of a capacitor: the left line crosses the axis on Metal4
+# along its own track, the right one on Metal3 one track higher, so the two never meet
+proc cross {net x py ty span own} {
+    global track_pitch stub_width track_width
+    set half [expr {$track_width / 2.0}]
+    lassign $span lo hi
+    if {$own eq "left"} {
+        set inner [expr {$hi - 0.15}]
+        pad via3 $inner $ty 0.15
+        rect metal4 [expr {min($inner, $x) - 0.15}] [expr {$ty - $half}] [expr {max($inner, $x) + 0.15}] [expr {$ty + $half}]
+        rect metal4 [expr {$x - 0.15}] $py [expr {$x + 0.15}] $ty
+        # the pin's own Metal2 is under the minimum area once no stub leaves it
+        rect metal2 [expr {$x - 0.15}] [expr {$py - 0.25}] [expr {$x + 0.15}] [expr {$py + 0.25}]
+    } else {
+        set inner [expr {$lo + 0.15}]
+        set jump [expr {$ty + $track_pitch}]
+        rect metal3 [expr {$inner - 0.15}] $ty [expr {$inner + 0.15}] $jump
+        rect metal3 [expr {min($inner, $x) - 0.15}] [expr {$jump - $half}] [expr {max($inner, $x) + 0.15}] [expr {$jump + $half}]
+        rect metal2 [expr {$x - $stub_width / 2}] $py [expr {$x + $stub_width / 2}] [expr {$jump + 0.1}]
+        pad via2 $x $jump 0.15
     }
 }
 
@@ -659,13 +777,13 @@ lappend items [item [rppd {*}$dac_core_r] xdac_r0 R1 vss R2 d_ne] [item [tap p u
 row $items
 
 # adaptive bias: resistors, long ones split into series segments
-proc chain {name w l segments first last} {
+proc chain {name w l segments first last {mirror ""}} {
     set items {}
     set previous $first
     for {set k 1} {$k <= $segments} {incr k} {
         set next [expr {$k == $segments ? $last : "${name}_$k"}]
         set nets [expr {$k % 2 ? [list R1 $previous R2 $next] : [list R2 $previous R1 $next]}]
-        lappend items [item [rppd $w [expr {$l / $segments}]] x${name}_$k {*}$nets]
+        lappend items [item [rppd $w [expr {$l / $segments}]] x${name}_$k {*}$mirror {*}$nets]
         set previous $next
     }
     return $items
@@ -674,9 +792,7 @@ lassign $detector_supply w l segments
 set items [list [item [tap p down] a_tap1 T vss] {*}[chain a_rdet $w $l $segments vcc a_vdet]]
 lassign $bias_string w l segments
 lappend items {*}[chain a_rbb $w $l $segments vcc a_nbb] \
-    [item [rppd {*}$detector_bias] xadaptive_rbp R1 a_bp R2 a_vdet] \
     [item [rppd {*}$feedback] xadaptive_rf R1 ib_output R2 vb_out] \
-    [item [rppd {*}$detector_bias] xadaptive_rbn mirror R1 a_bn R2 a_vdet] \
     [item [tap p up] a_tap2 T vss]
 row $items
 set items [list [item [tap p down] a_tap3 T vss] [item [mos sg13_lv_nmos {*}$bias_nmos] xadaptive_mnb D a_nbb G a_nbb S vss]]
@@ -709,7 +825,8 @@ for {set k 1} {$k <= $detector_count} {incr k} {
         [item [rppd {*}$detector_stopper] xadaptive_rsn$k mirror R1 a_bn R2 a_bn$k] \
         [item [npn 1] xadaptive_qdn$k mirror C a_g B a_bn$k E a_edn$k]
 }
-set middle {}
+lassign $detector_bias w l segments
+set middle [lreverse [chain a_rbp $w $l $segments a_bp a_vdet]]
 for {set k 1} {$k <= $reference_count} {incr k} {
     lappend middle [item [npn 1] xadaptive_qr$k C ib_output B ib_output E a_er$k] \
         [item [rppd {*}$reference_ballast] xadaptive_rr$k R1 vss R2 a_er$k]
@@ -718,6 +835,7 @@ set outer {}
 for {set k 1} {$k <= $detector_ref_count} {incr k} {
     lappend outer [item [npn $detector_ref_nx] xadaptive_qbr$k C a_vdet B a_vdet E vss]
 }
+lappend middle {*}[chain a_rbn $w $l $segments a_bn a_vdet mirror]
 row [list [item [tap p down] a_tap5 T vss] [lindex $outer 0] {*}$left {*}$middle {*}$right {*}[lrange $outer 1 end] \
     [item [tap p up] a_tap6 T vss]]
 
@@ -728,7 +846,9 @@ set items [list [item [tap p down] o_tap1 T vss]]
 for {set k $output_count} {$k >= 1} {incr k -1} {lappend items {*}[output_unit p $k ""]}
 lappend items [item [cmim $detector_coupling] xadaptive_ccp C1 pa_out_p C2 a_bp] \
     [item [cmim $output_neutral_side flip] xoutput_cnp C1 pa_in_p C2 pa_out_n] \
-    [item [rppd {*}$output_shunt down] xoutput_rsh R1 pa_in_p R2 pa_in_n] \
+    [item [tap p down] o_tap3 T vss] \
+    [item [rppd {*}$output_shunt down] xoutput_rsh mirror R1 pa_in_p R2 pa_in_n] \
+    [item [tap p down] o_tap4 T vss] \
     [item [cmim $output_neutral_side flip] xoutput_cnn mirror C1 pa_in_n C2 pa_out_p] \
     [item [cmim $detector_coupling] xadaptive_ccn mirror C1 pa_out_n C2 a_bn]
 for {set k 1} {$k <= $output_count} {incr k} {lappend items {*}[output_unit n $k mirror]}
@@ -736,25 +856,32 @@ lappend items [item [tap p up] o_tap2 T vss]
 row $items
 bypass_row [expr {$half + 1}] $output_count flip
 
-# driver
-set items [list [item [tap p down] v_tap1 T vss]]
+# driver: its reference and feed at the outer left end, an equal gap at the right end
+set reference [item [npn $driver_ref_nx] xdriver_qref C ib_driver B ib_driver E vss]
+set feed [item [rppd {*}$driver_feed] xdriver_rfeed R1 ib_driver R2 vb_driver]
+set width $device_gap
+foreach entry [list $reference $feed] {
+    lassign [keep_of $entry] k1 k2 k3 k4
+    set width [expr {$width + $k3 - $k1}]
+}
+set items [list [item [tap p down] v_tap1 T vss] $reference $feed]
 for {set k $driver_count} {$k >= 1} {incr k -1} {
     lappend items [item [npn $driver_nx] xdriver_qp$k C drv_out_p B drv_in_p E vss]
 }
 lappend items [item [cmim $driver_neutral_side flip] xdriver_cnp C1 drv_in_p C2 drv_out_n] \
-    [item [rppd {*}$driver_shunt down] xdriver_rsh R1 drv_in_p R2 drv_in_n] \
-    [item [npn $driver_ref_nx] xdriver_qref C ib_driver B ib_driver E vss] \
-    [item [rppd {*}$driver_feed] xdriver_rfeed R1 ib_driver R2 vb_driver] \
+    [item [tap p down] v_tap3 T vss] \
+    [item [rppd {*}$driver_shunt down] xdriver_rsh mirror R1 drv_in_p R2 drv_in_n] \
+    [item [tap p down] v_tap4 T vss] \
     [item [cmim $driver_neutral_side flip] xdriver_cnn mirror C1 drv_in_n C2 drv_out_p]
 for {set k 1} {$k <= $driver_count} {incr k} {
     lappend items [item [npn $driver_nx] xdriver_qn$k mirror C drv_out_n B drv_in_n E vss]
 }
-lappend items [item [tap p up] v_tap2 T vss]
+lappend items [item [tap p up] v_tap5 T vss] [gap $width] [item [tap p up] v_tap2 T vss]
 row $items
 
 set ports {drv_in_p drv_in_n vb_driver drv_out_p drv_out_n pa_in_p pa_in_n vb_out pa_out_p pa_out_n
     code0 code1 code2 code3 code4 adaptive_en vcc vss}
-build pa60_core $ports {vcc ib_output vss ib_driver}
+build pa60_core $ports
 select top cell
 puts "pa60_core [box values]"
 save pa60_core
