@@ -26,12 +26,12 @@ C {lab_pin.sym} 180 -400 0 0 {name=l6 lab=na}
 C {lab_pin.sym} 220 -430 0 0 {name=l7 lab=vcc}
 C {lab_pin.sym} 220 -400 0 0 {name=l8 lab=vcc}
 T {same as mpa} 240 -360 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -400 0 0 {name=MP3 l=0.5u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -400 0 0 {name=MP3 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -370 0 0 {name=l9 lab=nbias}
 C {lab_pin.sym} 380 -400 0 0 {name=l10 lab=na}
 C {lab_pin.sym} 420 -430 0 0 {name=l11 lab=vcc}
 C {lab_pin.sym} 420 -400 0 0 {name=l12 lab=vcc}
-T {feeds the sink diode} 440 -360 0 0 0.2 0.2 {}
+T {ptat share of the sink diode, 2 ua} 440 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 200 -200 0 0 {name=QA model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 220 -230 0 0 {name=l13 lab=nb}
 C {lab_pin.sym} 180 -200 0 0 {name=l14 lab=nb}
@@ -83,6 +83,51 @@ C {sg13g2_pr/rppd.sym} 2000 -200 0 0 {name=R0 w=1u l=22.2u model=rppd body=vss s
 C {lab_pin.sym} 2000 -230 0 0 {name=l49 lab=ne}
 C {lab_pin.sym} 2000 -170 0 0 {name=l50 lab=vss}
 T {vt ln8 / 10 ua} 2040 -160 0 0 0.2 0.2 {}
+T {vbe / r term, 7.5 ua at 27 c, cancels the ptat slope} 2400 -560 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -400 0 0 {name=MPC l=0.5u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -370 0 0 {name=l501 lab=ncc}
+C {lab_pin.sym} 2380 -400 0 0 {name=l502 lab=na}
+C {lab_pin.sym} 2420 -430 0 0 {name=l503 lab=vcc}
+C {lab_pin.sym} 2420 -400 0 0 {name=l504 lab=vcc}
+T {ptat collector current, as qa} 2440 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 -400 0 0 {name=MPF l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2620 -370 0 0 {name=l505 lab=nf}
+C {lab_pin.sym} 2580 -400 0 0 {name=l506 lab=nf}
+C {lab_pin.sym} 2620 -430 0 0 {name=l507 lab=vcc}
+C {lab_pin.sym} 2620 -400 0 0 {name=l508 lab=vcc}
+T {diode of the vbe / r current} 2640 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 -400 0 0 {name=MPG l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 -370 0 0 {name=l509 lab=nv}
+C {lab_pin.sym} 2780 -400 0 0 {name=l510 lab=nf}
+C {lab_pin.sym} 2820 -430 0 0 {name=l511 lab=vcc}
+C {lab_pin.sym} 2820 -400 0 0 {name=l512 lab=vcc}
+T {drives r1 and the base of qc} 2840 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -400 0 0 {name=MPS l=1u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3020 -370 0 0 {name=l513 lab=nbias}
+C {lab_pin.sym} 2980 -400 0 0 {name=l514 lab=nf}
+C {lab_pin.sym} 3020 -430 0 0 {name=l515 lab=vcc}
+C {lab_pin.sym} 3020 -400 0 0 {name=l516 lab=vcc}
+T {adds the vbe / r current to the sink diode} 3040 -360 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 2400 -200 0 0 {name=QC model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 2420 -230 0 0 {name=l517 lab=ncc}
+C {lab_pin.sym} 2380 -200 0 0 {name=l518 lab=nv}
+C {lab_pin.sym} 2420 -170 0 0 {name=l519 lab=vss}
+C {lab_pin.sym} 2420 -200 0 0 {name=l520 lab=vss}
+T {same density as qa} 2440 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -200 0 0 {name=MNF l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2620 -230 0 0 {name=l521 lab=nf}
+C {lab_pin.sym} 2580 -200 0 0 {name=l522 lab=ncc}
+C {lab_pin.sym} 2620 -170 0 0 {name=l523 lab=vss}
+C {lab_pin.sym} 2620 -200 0 0 {name=l524 lab=vss}
+T {holds qc collector near 0.55 v, out of saturation} 2640 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2800 -200 0 0 {name=R1 w=1u l=370u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2800 -230 0 0 {name=l525 lab=nv}
+C {lab_pin.sym} 2800 -170 0 0 {name=l526 lab=vss}
+T {0.73 v / 7.5 ua, sized for zero drift of the output pair} 2840 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3000 -200 0 0 {name=CC model=cap_cmim w=18u l=18u m=1 spiceprefix=X}
+C {lab_pin.sym} 3000 -230 0 0 {name=l527 lab=nv}
+C {lab_pin.sym} 3000 -170 0 0 {name=l528 lab=ncc}
+T {0.5 pf miller across qc, settles the loop in 20 ns} 3040 -160 0 0 0.2 0.2 {}
 T {start-up} 0 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 100 0 0 {name=MSP l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 130 0 0 {name=l51 lab=ns}
