@@ -34,4 +34,13 @@ test: unit signoff
 system: all
 	signoff sim signoff/pa60.toml system --corner tt
 
-.PHONY: all netlists logic unit signoff test system
+TRIM60_JOBS ?= 2
+TRIM60 := signoff sim signoff/pa60.toml trim --corner tt,slow_cold,fast_cold --samples 60 -j $(TRIM60_JOBS) --out build/trim60
+
+# the table is written whatever the run's status, so failed samples are recorded too
+trim60: all
+	@mkdir -p build
+	$(TRIM60) > build/trim60.log 2>&1; echo $$? > build/trim60.status
+	python3 benches/trim60_table.py build/trim60 doc/trim60.rst --command "$(TRIM60)" --status $$(cat build/trim60.status)
+
+.PHONY: all netlists logic unit signoff test system trim60
