@@ -26,6 +26,32 @@ vb_out a copy of the replica's base current, so the load on vb_out is the same i
 sampler is one replica instance whose base is held at vb_out by a small amplifier while a PMOS
 supplies its base current, and a 16 to 1 mirror copies that current.
 
+DAC range
+---------
+
+The DAC current into the reference npn is I_base + code x I_LSB, with I_base 36 units of 10 uA and
+I_LSB one unit. At tt the dac bench gives 371 uA at code 0, 524 uA at code 16 and 666 uA at code
+31, a mean step of 9.5 uA. The reference sums a delta-Vbe/R and a Vbe/R term, so a part trimmed at
+27 C keeps its output pair current within 1.5% from -20 C to 85 C (drift bench at tt, slow_hot and
+fast_cold, schematic with 34 base units).
+
+I_base is set from the untrimmed spread so that every sample ends within codes 2 to 29. The trim
+bench over 60 mismatch samples of each process (schematic with 36 base units, at 27 C and 1.2 V)
+gives:
+
+========== ================= ========== ==============
+process    untrimmed, %      codes      trimmed, %
+========== ================= ========== ==============
+tt         -5.3 to +12.7     10 to 20   -3.5 to +3.4
+slow_cold  -18.3 to -1.9     18 to 29   -2.0 to +5.0
+fast_cold  +9.6 to +29.3     2 to 11    -5.5 to +2.9
+========== ================= ========== ==============
+
+No search ended with trim_range set. The 180 samples fill the range exactly, codes 2 and 29 each
+being reached, so there is no margin left at either end. Without mismatch the search ends at code 15
+at tt, and code 16, which the logic loads at reset, gives +2.3% there. Every sample is listed in
+Trim over 60 mismatch samples.
+
 Tester procedure
 ----------------
 
