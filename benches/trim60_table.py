@@ -1,0 +1,177 @@
+import argparse
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "slow_cold", "fast_cold")
+CODE_RANGE = (2, 29)
+TRIM_LIMIT = 6.0
+FIGURES = ("iq_error_pct", "untrimmed_error_pct", "pdc_mw")
+SAMPLE_DIR = re.compile(r"(?P<corner>.+?)_temp_[^_]+_vdd_[^_]+_sample_(?P<sample>\d+)$")
+
+
+def read_conditions(path):
+    """Temperature and supply of a run from its deck header, as text."""
+    if not path.is_file():
+        return "unknown"
+    text = path.read_text(errors="replace")
+    temp = re.search(r"^\.temp\s+(\S+)", text, re.MULTILINE)
+    vdd = re.search(r"^\.param\s+vdd\s*=\s*(\S+)", text, re.MULTILINE)
+    return f"{temp.group(1) if temp else '?'} C, {vdd.group(1) if vdd else '?'} V"
+
+
+def read_log(path):
+    """Code, trim_range and figures of one trim run, or the reason it has none."""
+    result = {"conditions": read_conditions(path.parent / "header.spice")}
+    if not path.is_file():
+        result["failure"] = "no command.log"
+        return result
+    text = path.read_text(errors="replace")
+    found = re.search(r"^code (\d+), trim_range ([01])$", text, re.MULTILINE)
+    if found:
+        result["code"] = int(found.group(1))
+        result["range"] = found.group(2) == "1"
+    for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.MULTILINE):
+        try:
+            result[name] = float(value)
+        except ValueError:
+            pass
+    missing = [name for name in ("code",) + FIGURES if name not in result]
+    if missing:
+        lines = [line.strip() for line in text.splitlines() if line.strip()]
+        reason = lines[-1] if lines else "empty command.log"
+        result["failure"] = f"no {', '.join(missing)}: {reason}"
+    return result
+
+
+def collect(run):
+    """Runs under run/spec/trim by corner: {corner: {sample or None: result}}."""
+    bench = run / "spec" / "trim"
+    if not bench.is_dir():
+        raise SystemExit(f"no trim runs under {bench}")
+    runs = {}
+    for folder in sorted(bench.iterdir()):
+        if not folder.is_dir():
+            continue
+        match = SAMPLE_DIR.match(folder.name)
+        corner, sample = (match["corner"], int(match["sample"])) if match else (folder.name, None)
+        runs.setdefault(corner, {})[sample] = read_log(folder / "command.log")
+    return runs
+
+
+def span(values, digits=1):
+    if not values:
+        return "none"
+    return f"{min(values):.{digits}f} to {max(values):.{digits}f}"
+
+
+def summary(samples):
+    good = [result for result in samples.values() if "failure" not in result]
+    codes = [result["code"] for result in good]
+    low, high = CODE_RANGE
+    return {
+        "samples": len(samples),
+        "failed": len(samples) - len(good),
+        "codes": f"{min(codes)} to {max(codes)}" if codes else "none",
+        "outside": sum(1 for code in codes if not low <= code <= high),
+        "range": sum(1 for result in good if result["range"]),
+        "untrimmed": span([result["untrimmed_error_pct"] for result in good]),
+        "trimmed": span([result["iq_error_pct"] for result in good]),
+        "beyond": sum(1 for result in good if abs(result["iq_error_pct"]) > TRIM_LIMIT),
+        "power": span([result["pdc_mw"] for result in good]),
+    }
+
+
+def table(header, rows):
+    cells = [header] + [[str(cell) for cell in row] for row in rows]
+    widths = [max(len(row[column]) for row in cells) for column in range(len(header))]
+    rule = " ".join("=" * width for width in widths)
+    lines = [rule, " ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    lines += [" ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in cells[1:]]
+    lines.append(rule)
+    return "\n".join(lines) + "\n"
+
+
+def schematic_version():
+    def git(*args):
+        return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    commit = git("log", "-1", "--format=%h", "--", "cells") or "unknown"
+    dirty = git("status", "--porcelain", "--", "cells")
+    return commit + (" with uncommitted changes in cells/" if dirty else "")
+
+
+def sample_cell(result):
+    if result is None:
+        return "not run"
+    if "failure" in result:
+        return "failed"
+    flag = " range" if result["range"] else ""
+    return f"{result['code']}{flag} / {result['untrimmed_error_pct']:+.1f} / {result['iq_error_pct']:+.1f}"
+
+
+def render(runs, command, status):
+    corners = [corner for corner in CORNERS if corner in runs] + sorted(set(runs) - set(CORNERS))
+    sampled = {corner: {n: r for n, r in runs[corner].items() if n is not None} for corner in corners}
+    count = max((len(samples) for samples in sampled.values()), default=0)
+    low, high = CODE_RANGE
+
+    title = f"Trim over {count} mismatch samples"
+    text = f"{title}\n{'=' * len(title)}\n\n"
+    text += ("This file is generated by ``benches/trim60_table.py`` after ``make trim60``, which runs the trim\n"
+             f"bench over {count} mismatch samples at each process corner, at 27 C and 1.2 V, on the schematic\n"
+             f"netlists of cells/ at commit {schematic_version()}. The run was::\n\n    {command}\n\n")
+    text += (f"and the sign-off command exited with status {status}. The search should end within codes {low}\n"
+             f"to {high} on every sample, and the trimmed current within {TRIM_LIMIT:g}% of its target.\n\n")
+
+    text += "Summary\n-------\n\n"
+    header = ["corner", "samples", "failed", "codes", f"outside {low}..{high}", "trim_range",
+              "untrimmed, %", "trimmed, %", f"beyond {TRIM_LIMIT:g}%", "power, mW"]
+    rows = []
+    for corner in corners:
+        figures = summary(sampled[corner])
+        rows.append([corner, figures["samples"], figures["failed"], figures["codes"], figures["outside"],
+                     figures["range"], figures["untrimmed"], figures["trimmed"], figures["beyond"],
+                     figures["power"]])
+    text += table(header, rows)
+    text += ("\nUntrimmed is the output pair's current at code 16 against 8.0 mA, trimmed is the current after\n"
+             "the search, and power is the quiescent power at 27 C and 1.2 V on that process.\n")
+
+    nominal = [(corner, runs[corner][None]) for corner in corners if None in runs[corner]]
+    if nominal:
+        text += ("\nThe runs without mismatch search at 27 C and 1.2 V too, but measure at the conditions"
+                 "\ngiven here:\n\n")
+        text += table(["corner", "measured at", "code / untrimmed % / trimmed %", "power, mW"],
+                      [[corner, result["conditions"], sample_cell(result),
+                        f"{result['pdc_mw']:.2f}" if "pdc_mw" in result else "none"]
+                       for corner, result in nominal])
+
+    failures = [(corner, n, result["failure"]) for corner in corners
+                for n, result in sorted(sampled[corner].items()) if "failure" in result]
+    text += "\nFailures\n--------\n\n"
+    if failures:
+        text += table(["corner", "sample", "reason"], [list(row) for row in failures])
+    else:
+        text += "Every sample gave a code and all three figures.\n"
+
+    text += ("\nSamples\n-------\n\nEach cell gives the code, then the untrimmed and the trimmed error in percent;"
+             "\n``range`` marks a search that ended with trim_range set.\n\n")
+    numbers = sorted({n for samples in sampled.values() for n in samples})
+    text += table(["sample"] + corners,
+                  [[n] + [sample_cell(sampled[corner].get(n)) for corner in corners] for n in numbers])
+    return text
+
+
+def main():
+    parser = argparse.ArgumentParser(description="write the 60-sample trim table from a trim run folder")
+    parser.add_argument("run", type=Path, help="--out folder of the trim run")
+    parser.add_argument("output", type=Path)
+    parser.add_argument("--command", required=True, help="the command that made the run")
+    parser.add_argument("--status", default="unknown", help="its exit status")
+    arguments = parser.parse_args()
+    arguments.output.write_text(render(collect(arguments.run), arguments.command, arguments.status))
+
+
+if __name__ == "__main__":
+    sys.exit(main())
