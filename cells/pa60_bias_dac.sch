@@ -169,7 +169,7 @@ C {lab_pin.sym} 620 370 0 0 {name=l75 lab=nbias}
 C {lab_pin.sym} 580 400 0 0 {name=l76 lab=nbias}
 C {lab_pin.sym} 620 430 0 0 {name=l77 lab=vss}
 C {lab_pin.sym} 620 400 0 0 {name=l78 lab=vss}
-T {base sinks, 36 units, codes 3 to 28 over the process and mismatch spread} 0 500 0 0 0.2 0.2 {}
+T {base sinks, 34 units, the detector idle adds about two more} 0 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MU_base_1 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 570 0 0 {name=l79 lab=nd}
 C {lab_pin.sym} -20 600 0 0 {name=l80 lab=nbias}
@@ -340,16 +340,6 @@ C {lab_pin.sym} 3220 770 0 0 {name=l211 lab=nd}
 C {lab_pin.sym} 3180 800 0 0 {name=l212 lab=nbias}
 C {lab_pin.sym} 3220 830 0 0 {name=l213 lab=vss}
 C {lab_pin.sym} 3220 800 0 0 {name=l214 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3400 800 0 0 {name=MU_base_35 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3420 770 0 0 {name=l529 lab=nd}
-C {lab_pin.sym} 3380 800 0 0 {name=l530 lab=nbias}
-C {lab_pin.sym} 3420 830 0 0 {name=l531 lab=vss}
-C {lab_pin.sym} 3420 800 0 0 {name=l532 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3600 800 0 0 {name=MU_base_36 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3620 770 0 0 {name=l533 lab=nd}
-C {lab_pin.sym} 3580 800 0 0 {name=l534 lab=nbias}
-C {lab_pin.sym} 3620 830 0 0 {name=l535 lab=vss}
-C {lab_pin.sym} 3620 800 0 0 {name=l536 lab=vss}
 T {bit0 sinks, 1 units} 0 1100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MU_bit0_1 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 0 {name=l215 lab=d0}
