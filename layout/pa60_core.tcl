@@ -45,17 +45,22 @@ set inverter_nmos {0.5 0.13}
 set dac_start_pmos {10.0 0.5}
 set dac_start_tail {0.15 10.0}
 set dac_start_nmos {1.0 1.0}
+set dac_ptat_pmos {2.0 0.5}
 set dac_core_count 8
 set dac_core_r {1.0 22.2}
 set dac_unit {1.0 4.0}
 set dac_diode_count 4
-set dac_base_count 34
+set dac_base_count 36
 set dac_switch {2.0 0.13}
 set dac_mirror {160.0 0.5 16}
 set dac_output_count 4
 set dac_bypass 52.0
 set dac_driver_mirror {53.0 0.5 5}
 set dac_driver_count 5
+set dac_vbe_mirror {10.0 1.0}
+set dac_vbe_nmos {1.0 2.0}
+set dac_vbe_r {1.0 370.0 16}
+set dac_vbe_cap 18.0
 
 # routing pitches
 set track_pitch 0.6
@@ -74,14 +79,16 @@ set detector_spine 22.4
 set channel_tracks {
     0 {d_nd}
     1 {d_nd ib_output vcc}
-    2 {d_ns d_nd d_nbias d_nb d_na d_ct4 d_ct3 d_ct2 d_ct1 d_ct0 d_cb4 d_cb3 d_cb2 d_cb1 d_cb0 ib_driver vcc}
-    3 {d_ns d_nd d_na d_d4 d_d3 d_d2 d_d1 d_d0 d_ct4 d_ct3 d_ct2 d_ct1 d_ct0 d_cb4 d_cb3 d_cb2 d_cb1 d_cb0
+    2 {d_ns d_nd d_nbias d_nb d_na d_ncc d_nf d_nv d_ct4 d_ct3 d_ct2 d_ct1 d_ct0 d_cb4 d_cb3 d_cb2 d_cb1 d_cb0 ib_driver vcc}
+    3 {d_ns d_nd d_na d_nf d_d4 d_d3 d_d2 d_d1 d_d0 d_ct4 d_ct3 d_ct2 d_ct1 d_ct0 d_cb4 d_cb3 d_cb2 d_cb1 d_cb0
        code4 code3 code2 code1 code0 vss vcc}
-    4 {d_ns d_nd d_nbias d_d4 d_d3 d_d2 d_d1 d_d0 d_ct4 d_ct3 d_ct2 d_ct1 d_ct0 d_cb4 d_cb3 d_cb2 d_cb1 d_cb0
+    4 {d_ns d_nd d_nbias d_ncc d_d4 d_d3 d_d2 d_d1 d_d0 d_ct4 d_ct3 d_ct2 d_ct1 d_ct0 d_cb4 d_cb3 d_cb2 d_cb1 d_cb0
        code4 code3 code2 code1 code0 vss}
     5 {d_nd d_nbias d_d4 d_d3 d_d2 d_d1 vss}
-    6 {d_nbias d_nb vss d_ne}
-    7 {{d_nb a_rdet_1 a_rdet_3 a_rdet_5 a_rbb_1 vb_out} d_na vss}
+    6 {d_nbias d_nb vss d_nv
+       {d_ne d_r1_1 d_r1_3 d_r1_5 d_r1_7 d_r1_9 d_r1_11 d_r1_13 d_r1_15}}
+    7 {{d_nb a_rdet_1 a_rdet_3 a_rdet_5 a_rbb_1 vb_out} {d_na d_r1_2 d_r1_4 d_r1_6 d_r1_8 d_r1_10 d_r1_12 d_r1_14}
+       vss d_ncc d_nv}
     8 {a_vdet a_nbb a_g a_enb vss ib_output vcc {a_rdet_2 a_rdet_4}}
     9 {adaptive_en a_nbb a_g a_enb vss ib_output vcc}
     10 {{adaptive_en a_edn1 a_edn2 a_edn3 a_edn4} a_vdet {a_g a_bn1 a_bn2 a_bn3 a_bn4} vss ib_output vcc
@@ -95,7 +102,7 @@ set channel_tracks {
 
 # spines left of the rows, from the rows outward; vss lies between ib_output and ib_driver as their shield
 set spine_slots {vcc ib_output vss ib_driver a_vdet a_g a_nbb a_enb adaptive_en
-    d_nd d_na d_nb d_nbias d_ns d_d0 d_d1 d_d2 d_d3 d_d4
+    d_nd d_na d_nb d_nbias d_ns d_ncc d_nf d_nv d_d0 d_d1 d_d2 d_d3 d_d4
     d_ct0 d_ct1 d_ct2 d_ct3 d_ct4 d_cb0 d_cb1 d_cb2 d_cb3 d_cb4 code0 code1 code2 code3 code4}
 set spine_at [list a_bp [expr {-$detector_spine}] a_bn $detector_spine]
 
@@ -730,6 +737,19 @@ proc unit_row {nets index} {
     row $items
 }
 
+# long resistors as series segments of equal length
+proc chain {name w l segments first last {mirror ""}} {
+    set items {}
+    set previous $first
+    for {set k 1} {$k <= $segments} {incr k} {
+        set next [expr {$k == $segments ? $last : "${name}_$k"}]
+        set nets [expr {$k % 2 ? [list R1 $previous R2 $next] : [list R2 $previous R1 $next]}]
+        lappend items [item [rppd $w [expr {$l / $segments}]] x${name}_$k {*}$mirror {*}$nets]
+        set previous $next
+    }
+    return $items
+}
+
 # bias dac
 lassign $dac_start_pmos w l
 row [list [item [cmim $dac_bypass] xdac_cby C1 vcc C2 d_nd]]
@@ -742,7 +762,11 @@ row $items nwell
 set items [list [item [tap n down] d_ntap3 T vcc] \
     [item [mos sg13_lv_pmos $w $l] xdac_mpa D d_na G d_na S vcc] \
     [item [mos sg13_lv_pmos $w $l] xdac_mpb D d_nb G d_na S vcc] \
-    [item [mos sg13_lv_pmos $w $l] xdac_mp3 D d_nbias G d_na S vcc] \
+    [item [mos sg13_lv_pmos $w $l] xdac_mpc D d_ncc G d_na S vcc] \
+    [item [mos sg13_lv_pmos {*}$dac_ptat_pmos] xdac_mp3 D d_nbias G d_na S vcc] \
+    [item [mos sg13_lv_pmos {*}$dac_vbe_mirror] xdac_mps D d_nbias G d_nf S vcc] \
+    [item [mos sg13_lv_pmos {*}$dac_vbe_mirror] xdac_mpf D d_nf G d_nf S vcc] \
+    [item [mos sg13_lv_pmos {*}$dac_vbe_mirror] xdac_mpg D d_nv G d_nf S vcc] \
     [item [mos sg13_lv_pmos {*}$dac_start_tail] xdac_msp D d_ns G vss S vcc]]
 for {set k 1} {$k <= $dac_driver_count} {incr k} {
     lappend items [item [mos sg13_lv_pmos {*}$dac_driver_mirror] xdac_mpr$k D ib_driver G d_na S vcc]
@@ -755,7 +779,8 @@ lappend items [item [tap n up] d_ntap4 T vcc]
 row $items nwell
 set items [list [item [tap p down] d_tap1 T vss] \
     [item [mos sg13_lv_nmos {*}$dac_start_nmos] xdac_ms2 D d_ns G d_nbias S vss] \
-    [item [mos sg13_lv_nmos {*}$dac_start_nmos] xdac_ms1 D d_na G d_ns S vss]]
+    [item [mos sg13_lv_nmos {*}$dac_start_nmos] xdac_ms1 D d_na G d_ns S vss] \
+    [item [mos sg13_lv_nmos {*}$dac_vbe_nmos] xdac_mnf D d_nf G d_ncc S vss]]
 for {set bit 0} {$bit < 5} {incr bit} {
     lappend items [item [mos sg13_lv_nmos {*}$inverter_nmos] xdac_mi1n$bit D d_cb$bit G code$bit S vss] \
         [item [mos sg13_lv_nmos {*}$inverter_nmos] xdac_mi2n$bit D d_ct$bit G d_cb$bit S vss] \
@@ -773,21 +798,15 @@ set items [list [item [tap p down] d_tap3 T vss] [item [npn 1] xdac_qa C d_nb B 
 for {set k 1} {$k <= $dac_core_count} {incr k} {
     lappend items [item [npn 1] xdac_qb$k C d_na B d_nb E d_ne]
 }
-lappend items [item [rppd {*}$dac_core_r] xdac_r0 R1 vss R2 d_ne] [item [tap p up] d_tap4 T vss]
+lassign $dac_vbe_r w l segments
+lappend items [item [rppd {*}$dac_core_r] xdac_r0 R1 vss R2 d_ne] \
+    [item [npn 1] xdac_qc C d_ncc B d_nv E vss] \
+    [item [cmim $dac_vbe_cap flip] xdac_cc C1 d_nv C2 d_ncc] \
+    {*}[chain d_r1 $w $l $segments d_nv vss] \
+    [item [tap p up] d_tap4 T vss]
 row $items
 
-# adaptive bias: resistors, long ones split into series segments
-proc chain {name w l segments first last {mirror ""}} {
-    set items {}
-    set previous $first
-    for {set k 1} {$k <= $segments} {incr k} {
-        set next [expr {$k == $segments ? $last : "${name}_$k"}]
-        set nets [expr {$k % 2 ? [list R1 $previous R2 $next] : [list R2 $previous R1 $next]}]
-        lappend items [item [rppd $w [expr {$l / $segments}]] x${name}_$k {*}$mirror {*}$nets]
-        set previous $next
-    }
-    return $items
-}
+# adaptive bias
 lassign $detector_supply w l segments
 set items [list [item [tap p down] a_tap1 T vss] {*}[chain a_rdet $w $l $segments vcc a_vdet]]
 lassign $bias_string w l segments
