@@ -664,7 +664,7 @@ proc output_unit {side k mirror} {
         C pa_out_$side B pa_in_$side E $emitter]
     set nets [expr {$upper ? [list R1 $emitter R2 vss] : [list R1 vss R2 $emitter]}]
     set ballast [item [rppd $ballast_w $ballast_l] xoutput_re$side$k {*}$mirror {*}$nets]
-    return [expr {$mirror eq "" ? [list $npn $ballast] : [list $ballast $npn]}]
+    return [expr {$mirror eq "" ? [list $ballast $npn] : [list $npn $ballast]}]
 }
 
 proc bypass_row {first last orient} {
@@ -862,15 +862,17 @@ row [list [item [tap p down] a_tap5 T vss] [lindex $outer 0] {*}$left {*}$middle
 set half [expr {$output_count / 2}]
 bypass_row 1 $half normal
 set items [list [item [tap p down] o_tap1 T vss]]
-for {set k $output_count} {$k >= 1} {incr k -1} {lappend items {*}[output_unit p $k ""]}
+for {set k $output_count} {$k >= 2} {incr k -1} {lappend items {*}[output_unit p $k ""]}
 lappend items [item [cmim $detector_coupling] xadaptive_ccp C1 pa_out_p C2 a_bp] \
+    {*}[output_unit p 1 ""] \
     [item [cmim $output_neutral_side flip] xoutput_cnp C1 pa_in_p C2 pa_out_n] \
     [item [tap p down] o_tap3 T vss] \
     [item [rppd {*}$output_shunt down] xoutput_rsh mirror R1 pa_in_p R2 pa_in_n] \
     [item [tap p down] o_tap4 T vss] \
     [item [cmim $output_neutral_side flip] xoutput_cnn mirror C1 pa_in_n C2 pa_out_p] \
+    {*}[output_unit n 1 mirror] \
     [item [cmim $detector_coupling] xadaptive_ccn mirror C1 pa_out_n C2 a_bn]
-for {set k 1} {$k <= $output_count} {incr k} {lappend items {*}[output_unit n $k mirror]}
+for {set k 2} {$k <= $output_count} {incr k} {lappend items {*}[output_unit n $k mirror]}
 lappend items [item [tap p up] o_tap2 T vss]
 row $items
 bypass_row [expr {$half + 1}] $output_count flip
