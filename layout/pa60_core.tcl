@@ -50,7 +50,7 @@ set dac_core_count 8
 set dac_core_r {1.0 22.2}
 set dac_unit {1.0 4.0}
 set dac_diode_count 4
-set dac_base_count 36
+set dac_base_count 34
 set dac_switch {2.0 0.13}
 set dac_mirror {160.0 0.5 16}
 set dac_output_count 4
