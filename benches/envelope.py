@@ -1,8 +1,5 @@
-import math
 import sys
 from pathlib import Path
-
-import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -12,7 +9,7 @@ from trim_search import search  # noqa: E402
 
 from pa60meas import spice  # noqa: E402
 from pa60meas.fourier import MeasurementError, harmonic, largest_tone, power_dbm  # noqa: E402
-from pa60meas.loopgain import largest, loop_gain, period_average, settling_time, whole_period_mean  # noqa: E402
+from pa60meas.loopgain import largest, loop_gain, pulse_step, step_settling, whole_period_mean  # noqa: E402
 
 PERIOD = 1 / F0
 RAMP = 100e-12
@@ -87,23 +84,17 @@ def simulate(corner, code, closed):
 
 
 def level_figures(data, index):
-    """Drive, output power and the emitter's response to the injected pulse in one level.
-
-    The emitter is averaged before, during and after the pulse, and the mean of the
-    outer two is taken as the baseline, so a linear drift of the bias cancels.
-    """
+    """Drive, output power and the emitter's response to the injected pulse in one level."""
     t = data["x"]
     t_on = level_start(index) + RAMP + INJECT_ON
     t_off = level_start(index) + RAMP + INJECT_OFF
     t_end = level_start(index) + RAMP + HOLD
-    before, during, after = (whole_period_mean(t, data["emitter"], end, WINDOW_PERIODS, PERIOD)
-                             for end in (t_on, t_off, t_end))
     source, _ = harmonic(t, data["src"], F0, t_on, WINDOW_PERIODS)
     output, _ = harmonic(t, data["rf_out"], F0, t_on, WINDOW_PERIODS)
     return {
         "pin_dbm": power_dbm(source / 2, 50.0),
         "pout_dbm": power_dbm(output, LOAD_OHMS),
-        "step": during - (before + after) / 2,
+        "step": pulse_step(t, data["emitter"], t_on, t_off, t_end, WINDOW_PERIODS, PERIOD),
         "vb_out": whole_period_mean(t, data["vb_out"], t_on, WINDOW_PERIODS, PERIOD),
         "iq_ma": 1e3 * whole_period_mean(t, data["iq"], t_on, WINDOW_PERIODS, PERIOD),
     }
@@ -111,12 +102,9 @@ def level_figures(data, index):
 
 def settling(data, index):
     """Settling of the period-averaged vb_out after the drive step into a level, from the ramp's midpoint."""
-    t = data["x"]
     t_step = level_start(index) + RAMP / 2
     t_on = level_start(index) + RAMP + INJECT_ON
-    keep = (t >= t_step - 0.2e-9) & (t <= t_on)
-    centres, means = period_average(t[keep], data["vb_out"][keep], PERIOD)
-    return settling_time(centres, means, t_step)
+    return step_settling(data["x"], data["vb_out"], t_step, t_on, PERIOD)
 
 
 def spurious_tone(data, index):

@@ -66,6 +66,36 @@ def code_sources(code, vdd_expr="{vdd}"):
     return "\n".join(lines)
 
 
+def source_amplitude(level_dbm):
+    """Open-circuit amplitude of a source behind SOURCE_OHMS that makes this available power."""
+    return math.sqrt(8 * SOURCE_OHMS * 10 ** (level_dbm / 10) * 1e-3)
+
+
+def level_starts(count, hold, ramp, start):
+    holds = list(hold) if np.ndim(hold) else [hold] * count
+    if len(holds) != count:
+        raise MeasurementError("one hold a level, or one for all")
+    return holds, start + np.concatenate(([0.0], np.cumsum([ramp + h for h in holds])))
+
+
+def rf_source(levels_dbm, hold, ramp=100e-12, start=100e-12):
+    """Source lines for a 60 GHz sine whose envelope steps through available powers.
+
+    Only the envelope is a PWL, and a B source multiplies it by the carrier. A PWL
+    carrier puts a breakpoint on every sample, and ngspice restarts at first order
+    with a tenth of the step after each one, which more than doubles the run time.
+    Returns the lines (nodes src and 0), the end time and the start of each level.
+    """
+    holds, starts = level_starts(len(levels_dbm), hold, ramp, start)
+    points = ["0 0", f"{start:.6e} 0"]
+    for t0, h, level in zip(starts, holds, levels_dbm):
+        amplitude = source_amplitude(level)
+        points += [f"{t0 + ramp:.6e} {amplitude:.6e}", f"{t0 + ramp + h:.6e} {amplitude:.6e}"]
+    lines = (f"venvelope envelope 0 pwl({' '.join(points)})\n"
+             f"bsource src 0 v = v(envelope) * sin(2 * pi * {F0:.6g} * (time - {start:.6e}))\n")
+    return lines, starts[-1], list(starts[:-1])
+
+
 def rf_pwl(levels_dbm, hold, ramp=100e-12, start=100e-12, points_per_period=16):
     """PWL text of a 60 GHz source voltage stepping through available powers.
 
@@ -74,11 +104,8 @@ def rf_pwl(levels_dbm, hold, ramp=100e-12, start=100e-12, points_per_period=16):
     no global step is needed. Returns the text, the end time and the end of
     each hold.
     """
-    holds = list(hold) if np.ndim(hold) else [hold] * len(levels_dbm)
-    if len(holds) != len(levels_dbm):
-        raise MeasurementError("one hold a level, or one for all")
-    amplitudes = [math.sqrt(8 * SOURCE_OHMS * 10 ** (p / 10) * 1e-3) for p in levels_dbm]
-    starts = start + np.concatenate(([0.0], np.cumsum([ramp + h for h in holds])))
+    holds, starts = level_starts(len(levels_dbm), hold, ramp, start)
+    amplitudes = [source_amplitude(p) for p in levels_dbm]
     t_end = starts[-1]
     dt = 1 / (F0 * points_per_period)
     times = np.arange(start, t_end + dt / 2, dt)
@@ -95,11 +122,15 @@ def rf_pwl(levels_dbm, hold, ramp=100e-12, start=100e-12, points_per_period=16):
 
 
 def fixture(corner, code, adaptive=True):
-    """Supply, code pins, mode pins and the dut, with rf_in and rf_out left to the bench."""
+    """Supply, code pins, mode pins and the dut, with rf_in and rf_out left to the bench.
+
+    adaptive is a mode (True closes the loop) or the text of a source for adaptive_en.
+    """
+    level = adaptive if isinstance(adaptive, str) else ("{vdd}" if adaptive else "0")
     return f"""
 vcc vcc 0 {{vdd}}
 {code_sources(code)}
-vadaptive adaptive_src 0 {"{vdd}" if adaptive else "0"}
+vadaptive adaptive_src 0 {level}
 radaptive adaptive_src adaptive_en 1k
 vtrim trim_src 0 0
 rtrim trim_src trim_en 200

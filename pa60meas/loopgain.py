@@ -51,6 +51,30 @@ def whole_period_mean(t, v, t_end, periods, period, points_per_period=64):
     return float(np.mean(np.interp(grid, t, v)))
 
 
+def pulse_step(t, v, t_on, t_off, t_end, periods, period):
+    """Response of v to a pulse from t_on to t_off, from whole-period means ending at the three times.
+
+    The mean of the windows ending at t_on and t_end is the baseline, so a linear drift cancels.
+    """
+    if not t_on < t_off < t_end:
+        raise MeasurementError("pulse times are not in order on, off, end")
+    width = periods * period
+    if t_off - t_on < width or t_end - t_off < width:
+        raise MeasurementError("the pulse or the time after it is shorter than the averaging window")
+    before, during, after = (whole_period_mean(t, v, end, periods, period) for end in (t_on, t_off, t_end))
+    return during - (before + after) / 2
+
+
+def step_settling(t, v, t_step, t_end, period, lead=0.2e-9):
+    """Settling time of the period-averaged v after a step at t_step, judged up to t_end."""
+    t, v = _check_trace(t, v)
+    if not t[0] < t_step < t_end <= t[-1]:
+        raise MeasurementError("step or end of its window lies outside the trace")
+    keep = (t >= t_step - lead) & (t <= t_end)
+    centres, means = period_average(t[keep], v[keep], period)
+    return settling_time(centres, means, t_step)
+
+
 def settling_time(t, v, t_step, band=0.1):
     """Time after t_step until v stays within band of its final change.
 

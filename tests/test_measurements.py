@@ -3,7 +3,8 @@ import pytest
 
 from pa60meas.compression import one_db_point
 from pa60meas.fourier import MeasurementError, harmonic, power_dbm, wrap_degrees
-from pa60meas.loopgain import largest, loop_gain, period_average, settling_time, whole_period_mean
+from pa60meas.loopgain import (largest, loop_gain, period_average, pulse_step, settling_time, step_settling,
+                               whole_period_mean)
 from pa60meas.sparams import mixed_mode, mu_factor, rollett_k, worst
 from pa60meas.spice import read_wrdata, measures
 
@@ -201,6 +202,49 @@ def test_settling_time_with_ripple_on_the_tail():
     v = np.where(t < 1e-9, 0.0, 1 - np.exp(-(t - 1e-9) / tau)) + 0.03 * np.sin(2 * np.pi * 48e9 * t)
     settle = settling_time(t, v, 1e-9)
     assert tau * np.log(1 / 0.13) < settle < tau * np.log(1 / 0.07)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_pulse_step_on_a_drifting_node(sign):
+    t = uneven_time(3e-9, points=40000)
+    pulse = sign * 5e-3 * ((t > 1e-9) & (t <= 2e-9))
+    v = 0.1 + 4e-3 * t / 1e-9 + pulse + 0.05 * np.sin(2 * np.pi * F0 * t)
+    step = pulse_step(t, v, 1e-9, 2e-9, 3e-9, 12, 1 / F0)
+    assert step == pytest.approx(sign * 5e-3, abs=1e-4)
+
+
+def test_pulse_step_bad_times_fail():
+    t = uneven_time(3e-9, points=40000)
+    v = np.zeros_like(t)
+    with pytest.raises(MeasurementError, match="order"):
+        pulse_step(t, v, 2e-9, 1e-9, 3e-9, 12, 1 / F0)
+    with pytest.raises(MeasurementError, match="shorter"):
+        pulse_step(t, v, 1e-9, 1.1e-9, 3e-9, 12, 1 / F0)
+    with pytest.raises(MeasurementError, match="outside"):
+        pulse_step(t, v, 1e-9, 2e-9, 3.5e-9, 12, 1 / F0)
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+@pytest.mark.parametrize("tau", [0.15e-9, 0.3e-9])
+def test_step_settling_of_a_carrier_riding_node(direction, tau):
+    t = uneven_time(4e-9, points=80000)
+    level = np.where(t < 1e-9, 0.9, 0.9 + direction * 0.03 * (1 - np.exp(-(t - 1e-9) / tau)))
+    v = level + 0.2 * np.sin(2 * np.pi * F0 * t)
+    settle = step_settling(t, v, 1e-9, 3.9e-9, 1 / F0)
+    assert settle == pytest.approx(tau * np.log(10), abs=0.15 / F0)
+
+
+def test_step_settling_unsettled_or_garbled_fails():
+    t = uneven_time(3e-9, points=60000)
+    ramp = np.where(t < 1e-9, 0.0, t - 1e-9) * 1e8
+    with pytest.raises(MeasurementError, match="settled"):
+        step_settling(t, ramp, 1e-9, 2.9e-9, 1 / F0)
+    garbled = ramp.copy()
+    garbled[100] = np.nan
+    with pytest.raises(MeasurementError, match="non-finite"):
+        step_settling(t, garbled, 1e-9, 3e-9, 1 / F0)
+    with pytest.raises(MeasurementError, match="outside"):
+        step_settling(t, ramp, 3.5e-9, 4e-9, 1 / F0)
 
 
 def test_settling_time_unsettled_fails():
