@@ -4,7 +4,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from rfbench import F0, LOAD_OHMS, Corner, code_sources, rf_pwl  # noqa: E402
+from rfbench import F0, LOAD_OHMS, Corner, fixture, rf_pwl  # noqa: E402
 from trim_search import search  # noqa: E402
 
 from pa60meas import spice  # noqa: E402
@@ -47,16 +47,10 @@ def envelope_deck(corner, code, closed, name):
     pwl, t_end, _ = rf_pwl(LEVELS_DBM, HOLD, ramp=RAMP, start=RAMP)
     deck = corner.deck_head("* pa60 adaptive bias: drive steps and injected current at constant drive")
     deck += f"""
-vcc vcc 0 {{vdd}}
+{fixture(corner, code, closed)}
 vsrc src 0 pwl({pwl})
 rsrc src rf_in 50
 rload rf_out 0 {LOAD_OHMS}
-{code_sources(code)}
-vadaptive adaptive_en 0 {"{vdd}" if closed else "0"}
-vtrim trim_en 0 0
-rref trim_ref 0 1meg
-ctrim trim_high 0 2f
-xdut rf_in rf_out vcc 0 code0 code1 code2 code3 code4 adaptive_en trim_en trim_ref trim_high pa60
 
 * small current step into the reference node
 iinject 0 xdut.xcore.ib_output {injection_pwl()}

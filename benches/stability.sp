@@ -25,8 +25,10 @@ rcode1 code code1 1k
 rcode2 code code2 1k
 rcode3 code code3 1k
 rcode4 code code4 1k
-vadaptive adaptive_en 0 dc {vdd}
-vtrim trim_en 0 dc 0
+vadaptive adaptive_src 0 dc {vdd}
+radaptive adaptive_src adaptive_en 1k
+vtrim trim_src 0 dc 0
+rtrim trim_src trim_en 200
 rtrim_ref trim_ref 0 1meg
 
 .control
