@@ -34,4 +34,15 @@ test: unit signoff
 system: all
 	signoff sim signoff/pa60.toml system --corner tt
 
-.PHONY: all netlists logic unit signoff test system
+CROSSINGS := fast_hot,slow_hbt_fast_passives,fast_hbt_slow_passives
+CROSSING_BENCHES := stability startup dac ac trim envelope_samples system
+
+crossings: all
+	@mkdir -p build/crossings
+	@for b in $(CROSSING_BENCHES); do \
+	  signoff sim crossings/pa60_crossings.toml $$b --corner $(CROSSINGS) -j 2 --out build/crossings/$$b \
+	    > build/crossings/$$b.log 2>&1 || echo "$$b failed at a crossing"; \
+	  grep -h "^$$b " build/crossings/$$b.log; \
+	done
+
+.PHONY: all netlists logic unit signoff test system crossings

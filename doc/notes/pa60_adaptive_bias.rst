@@ -64,3 +64,25 @@ With the 9 fF coupling the loop holds vb_out nearly still at slow_cold: from -20
 drive it moved by about 1 mV, against 10 mV with the divided detector. The 10% band is then 0.1 mV,
 below the residual ripple of the period-averaged node, and the envelope bench reports the step as
 unsettled. At tt the same check failed on the step up, where the 48 GHz tone rides on vb_out.
+
+Loop opened and closed within one transient
+-------------------------------------------
+
+The envelope_samples bench measures the loop gain with the loop closed and then open in one
+transient. Closing the loop within a run does not work: with adaptive_en raised at 5.4 ns, the
+reference emitters stayed at their open-loop level through the next 8 ns, because the detector bias
+recharges through its long rppd feed (222 um by 0.5 um) into the two Nx = 10 diodes. Opening is
+fast, since the enable NMOS discharges the bias, but the detector bases follow through their rppd
+feeds (19.3 um by 0.5 um), and the reference emitters took about 1.5 ns to settle within about
+0.5 mV. The bench therefore runs the closed loop first and waits 1.5 ns after opening it.
+
+Time step near saturation
+-------------------------
+
+At fast_cold and -8 dBm of drive the level of the reference node depends on the time step. Over
+the same 2.6 ns with the loop closed, the reference emitters settled at 95 mV with the PWL carrier
+of the envelope bench (16 points a period, 0.5 ps), 68 mV with 32 points a period and 0.25 ps, and
+at 132 mV, 128 mV and 109 mV with a smooth carrier from a B source at 1 ps, 0.5 ps and 0.25 ps. The
+output power stayed between 10.4 and 10.7 dBm. At -20 dBm the same choices moved the injected step
+by under 1%. The settling on the step up to -8 dBm is therefore uncertain (0.15 ns in the envelope
+bench, 0.60 ns in envelope_samples at fast_cold). The drives between were not checked this way.

@@ -158,3 +158,16 @@ Attempts
    * - 10 ohm between the interstage secondary centre tap and its decoupling, fast_cold
      - 2.27 (27), 1.14 (1)
      - none, and none with l_feed from 20 to 45 pH
+
+Over-neutralization at a crossing
+---------------------------------
+
+At the crossing of fast transistors (ff, hbt bcs) with slow passives (rppd and cap_cmim wcs), at
+27 C and 1.2 V, the differential mode is potentially unstable: K is -3.80 and mu 0.429 at code 31,
+with the least mu at 67 GHz, and the small-signal gain peaks at 33.8 dB at 69.5 GHz. The same
+corner with only cap_cmim at wcs gives mu 0.441, and with only rppd at wcs mu 1.049. The
+neutralization capacitors grow with the capacitor corner while the collector-base capacitance they
+cancel shrinks on fast transistors, so the output pair is over-neutralized. No fix has been chosen.
+Candidates are a smaller neutralization capacitor, which gives up some of the margin at slow
+corners, or a series rppd in each neutralization branch, so that the branch loses its effect where
+it overshoots. The crossing's figures and runs are in the crossings document.
