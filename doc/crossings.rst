@@ -47,7 +47,9 @@ Runs
 The crossings are corners of their own configuration, ``crossings/pa60_crossings.toml``, which
 repeats the benches of the sign-off configuration and holds no rows, so CI never runs it. Each row
 below was judged by hand against the specification's limit. ``make crossings`` runs every bench
-at the three crossings, two simulations at a time, and leaves the logs in ``build/crossings``. One
+at the three crossings, two simulations at a time, and leaves the logs in ``build/crossings``. The
+quiet bench is in the configuration but not in the make target, and was run at
+fast_hbt_slow_passives only. One
 bench at one crossing is run as, for example::
 
    signoff sim crossings/pa60_crossings.toml stability --corner fast_hbt_slow_passives
@@ -145,6 +147,16 @@ Results
      - -0.19
      - -0.21
      - -0.18
+   * - output with no input, dBm (quiet)
+     - ≤ -40
+     - not run
+     - not run
+     - -259
+   * - largest internal tone, dBV (quiet)
+     - ≤ -60
+     - not run
+     - not run
+     - -122
    * - start-up delay, µs (startup)
      - ≤ 1
      - 0
@@ -183,8 +195,11 @@ configuration). With only cap_cmim at wcs, K is -3.87 and mu 0.441; with only rp
 2.20 and mu 1.049. The neutralization capacitors are cap_cmim and grow with the
 capacitor corner, while the collector-base capacitance that they cancel shrinks on fast
 transistors, so the output pair is over-neutralized. Common mode is not affected, because the
-crossed capacitors add to the collector-base capacitance there. The quiet bench was not run at this
-crossing, so whether the circuit with its real baluns oscillates is not shown.
+crossed capacitors add to the collector-base capacitance there. With its real baluns and loads the circuit
+did not oscillate in the quiet bench at this crossing: the output was -259 dBm and the largest
+internal tone -122 dBV, against the specification's -40 dBm and -60 dBV. The margin that K and mu
+guard is gone all the same, so a change of load or of the interstage can start an oscillation
+near 68 GHz.
 
 **Settling.** The adaptive bias settles in 0.64 ns to 0.90 ns at the passives crossings, against
 the specification's 0.5 ns, as it misses at the four corners.

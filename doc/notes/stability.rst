@@ -170,4 +170,5 @@ neutralization capacitors grow with the capacitor corner while the collector-bas
 cancel shrinks on fast transistors, so the output pair is over-neutralized. No fix has been chosen.
 Candidates are a smaller neutralization capacitor, which gives up some of the margin at slow
 corners, or a series rppd in each neutralization branch, so that the branch loses its effect where
-it overshoots. The crossing's figures and runs are in the crossings document.
+it overshoots. The quiet bench at the same crossing showed no oscillation with the real baluns.
+The crossing's figures and runs are in the crossings document.
