@@ -63,4 +63,15 @@ trim60: all
 	$(TRIM60) > build/trim60.log 2>&1; echo $$? > build/trim60.status
 	python3 benches/trim60_table.py build/trim60 doc/trim60.rst --command "$(TRIM60)" --status $$(cat build/trim60.status)
 
-.PHONY: all netlists logic layout unit signoff test system trim60
+CROSSINGS := fast_hot,slow_hbt_fast_passives,fast_hbt_slow_passives
+CROSSING_BENCHES := stability startup dac ac trim envelope_samples system
+
+crossings: all
+	@mkdir -p build/crossings
+	@for b in $(CROSSING_BENCHES); do \
+	  signoff sim crossings/pa60_crossings.toml $$b --corner $(CROSSINGS) -j 2 --out build/crossings/$$b \
+	    > build/crossings/$$b.log 2>&1 || echo "$$b failed at a crossing"; \
+	  grep -h "^$$b " build/crossings/$$b.log; \
+	done
+
+.PHONY: all netlists logic layout unit signoff test system trim60 crossings
