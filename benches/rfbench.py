@@ -153,7 +153,8 @@ rload rf_out 0 {LOAD_OHMS}
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+* with reltol=1e-4 the output pair's self-heating stalls the step in saturation
+option method=gear reltol=1e-3
 save {" ".join(saves)}
 tran 0.5p {t_end:.4e}
 wrdata rf.txt {" ".join(saves)}

@@ -114,7 +114,7 @@ T {class-b detector, degenerated} 0 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=CCP model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 0 {name=l71 lab=col_p}
 C {lab_pin.sym} 0 430 0 0 {name=l72 lab=bp}
-T {24 ff, half the collector swing on the bases} 40 440 0 0 0.2 0.2 {}
+T {24 ff, about half the collector swing on the bases} 40 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 400 0 0 {name=RBP w=0.5u l=19.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 370 0 0 {name=l73 lab=vdet}
 C {lab_pin.sym} 200 430 0 0 {name=l74 lab=bp}
@@ -129,10 +129,10 @@ T {base stopper, damps the detector's input at 48 ghz} 440 600 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 430 0 0 {name=l77 lab=edp1}
 C {lab_pin.sym} 420 400 0 0 {name=l78 lab=vss}
 T {four per side} 440 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 460 500 0 0 {name=REP1 w=1u l=1.75u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 460 500 0 0 {name=REP1 w=1u l=2.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 460 470 0 0 {name=l79 lab=edp1}
 C {lab_pin.sym} 460 530 0 0 {name=l80 lab=vss}
-T {450 ohm, linearizes the rectifier} 500 540 0 0 0.2 0.2 {}
+T {650 ohm, linearizes the rectifier} 500 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 600 400 0 0 {name=QDP2 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 620 370 0 0 {name=l81 lab=g}
 C {lab_pin.sym} 580 400 0 0 {name=l82 lab=bp2}
@@ -141,7 +141,7 @@ C {lab_pin.sym} 600 530 0 0 {name=lrp1a lab=bp}
 C {lab_pin.sym} 600 590 0 0 {name=lrp1b lab=bp2}
 C {lab_pin.sym} 620 430 0 0 {name=l83 lab=edp2}
 C {lab_pin.sym} 620 400 0 0 {name=l84 lab=vss}
-C {sg13g2_pr/rppd.sym} 660 500 0 0 {name=REP2 w=1u l=1.75u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 660 500 0 0 {name=REP2 w=1u l=2.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 660 470 0 0 {name=l85 lab=edp2}
 C {lab_pin.sym} 660 530 0 0 {name=l86 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 800 400 0 0 {name=QDP3 model=npn13G2 spiceprefix=X Nx=1}
@@ -152,7 +152,7 @@ C {lab_pin.sym} 800 530 0 0 {name=lrp2a lab=bp}
 C {lab_pin.sym} 800 590 0 0 {name=lrp2b lab=bp3}
 C {lab_pin.sym} 820 430 0 0 {name=l89 lab=edp3}
 C {lab_pin.sym} 820 400 0 0 {name=l90 lab=vss}
-C {sg13g2_pr/rppd.sym} 860 500 0 0 {name=REP3 w=1u l=1.75u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 860 500 0 0 {name=REP3 w=1u l=2.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 860 470 0 0 {name=l91 lab=edp3}
 C {lab_pin.sym} 860 530 0 0 {name=l92 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1000 400 0 0 {name=QDP4 model=npn13G2 spiceprefix=X Nx=1}
@@ -163,13 +163,13 @@ C {lab_pin.sym} 1000 530 0 0 {name=lrp3a lab=bp}
 C {lab_pin.sym} 1000 590 0 0 {name=lrp3b lab=bp4}
 C {lab_pin.sym} 1020 430 0 0 {name=l95 lab=edp4}
 C {lab_pin.sym} 1020 400 0 0 {name=l96 lab=vss}
-C {sg13g2_pr/rppd.sym} 1060 500 0 0 {name=REP4 w=1u l=1.75u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1060 500 0 0 {name=REP4 w=1u l=2.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1060 470 0 0 {name=l97 lab=edp4}
 C {lab_pin.sym} 1060 530 0 0 {name=l98 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=CCN model=cap_cmim w=4u l=4u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 770 0 0 {name=l99 lab=col_n}
 C {lab_pin.sym} 0 830 0 0 {name=l100 lab=bn}
-T {24 ff, half the collector swing on the bases} 40 840 0 0 0.2 0.2 {}
+T {24 ff, about half the collector swing on the bases} 40 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 200 800 0 0 {name=RBN w=0.5u l=19.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 770 0 0 {name=l101 lab=vdet}
 C {lab_pin.sym} 200 830 0 0 {name=l102 lab=bn}
@@ -184,10 +184,10 @@ T {base stopper, damps the detector's input at 48 ghz} 440 1000 0 0 0.2 0.2 {}
 C {lab_pin.sym} 420 830 0 0 {name=l105 lab=edn1}
 C {lab_pin.sym} 420 800 0 0 {name=l106 lab=vss}
 T {four per side} 440 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 460 900 0 0 {name=REN1 w=1u l=1.75u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 460 900 0 0 {name=REN1 w=1u l=2.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 460 870 0 0 {name=l107 lab=edn1}
 C {lab_pin.sym} 460 930 0 0 {name=l108 lab=vss}
-T {450 ohm, linearizes the rectifier} 500 940 0 0 0.2 0.2 {}
+T {650 ohm, linearizes the rectifier} 500 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 600 800 0 0 {name=QDN2 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 620 770 0 0 {name=l109 lab=g}
 C {lab_pin.sym} 580 800 0 0 {name=l110 lab=bn2}
@@ -196,7 +196,7 @@ C {lab_pin.sym} 600 930 0 0 {name=lrn1a lab=bn}
 C {lab_pin.sym} 600 990 0 0 {name=lrn1b lab=bn2}
 C {lab_pin.sym} 620 830 0 0 {name=l111 lab=edn2}
 C {lab_pin.sym} 620 800 0 0 {name=l112 lab=vss}
-C {sg13g2_pr/rppd.sym} 660 900 0 0 {name=REN2 w=1u l=1.75u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 660 900 0 0 {name=REN2 w=1u l=2.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 660 870 0 0 {name=l113 lab=edn2}
 C {lab_pin.sym} 660 930 0 0 {name=l114 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 800 800 0 0 {name=QDN3 model=npn13G2 spiceprefix=X Nx=1}
@@ -207,7 +207,7 @@ C {lab_pin.sym} 800 930 0 0 {name=lrn2a lab=bn}
 C {lab_pin.sym} 800 990 0 0 {name=lrn2b lab=bn3}
 C {lab_pin.sym} 820 830 0 0 {name=l117 lab=edn3}
 C {lab_pin.sym} 820 800 0 0 {name=l118 lab=vss}
-C {sg13g2_pr/rppd.sym} 860 900 0 0 {name=REN3 w=1u l=1.75u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 860 900 0 0 {name=REN3 w=1u l=2.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 860 870 0 0 {name=l119 lab=edn3}
 C {lab_pin.sym} 860 930 0 0 {name=l120 lab=vss}
 C {sg13g2_pr/npn13G2.sym} 1000 800 0 0 {name=QDN4 model=npn13G2 spiceprefix=X Nx=1}
@@ -218,7 +218,7 @@ C {lab_pin.sym} 1000 930 0 0 {name=lrn3a lab=bn}
 C {lab_pin.sym} 1000 990 0 0 {name=lrn3b lab=bn4}
 C {lab_pin.sym} 1020 830 0 0 {name=l123 lab=edn4}
 C {lab_pin.sym} 1020 800 0 0 {name=l124 lab=vss}
-C {sg13g2_pr/rppd.sym} 1060 900 0 0 {name=REN4 w=1u l=1.75u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1060 900 0 0 {name=REN4 w=1u l=2.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1060 870 0 0 {name=l125 lab=edn4}
 C {lab_pin.sym} 1060 930 0 0 {name=l126 lab=vss}
 T {detector bias, 2 ua per detector device} 0 1060 0 0 0.2 0.2 {}

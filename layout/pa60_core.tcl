@@ -33,7 +33,7 @@ set detector_count 4
 set detector_coupling 4.0
 set detector_bias {0.5 19.3 2}
 set detector_stopper {1.0 1.0}
-set detector_degeneration {1.0 1.75}
+set detector_degeneration {1.0 2.5}
 set detector_supply {0.5 222.0 6}
 set detector_ref_nx 1
 set detector_ref_count 2

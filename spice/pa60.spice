@@ -61,7 +61,8 @@ xr_is_pct is_pct is_pct_rc vss_core rppd w=40e-6 l=0.5e-6
 xw_pa_b_p is_s1 pa_in_p pa60_wire l={l_rf}
 xw_pa_b_n is_s2 pa_in_n pa60_wire l={l_rf}
 xw_vb_out vb_out vb_is_ct pa60_wire l={l_feed}
-xdec_is_sct vb_is_ct vss_core cap_cmim w=20e-6 l=20e-6
+* a small bias-side decoupling keeps vb_out fast on envelope steps
+xdec_is_sct vb_is_ct vss_core cap_cmim w=12e-6 l=12e-6
 xr_is_sct is_sct vb_is_ct vss_core rppd w=20e-6 l=0.5e-6
 
 * output balun, primary fed from vcc, single-ended secondary
