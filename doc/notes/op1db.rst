@@ -185,3 +185,38 @@ With the compress bench at tt the change gives 8.30 dBm, 8.33 dBm from above, a 
 and a least mu of 1.061 (fast_cold, differential mode), both higher than before, since the
 detector's input now damps the collectors. On the extracted core the core_gain figure at
 slow_hot fell from 15.91 dB to 14.31 dB with the larger coupling capacitors.
+
+Detector strength across corners
+--------------------------------
+
+The same detector does not suit every corner. With 455 ohm degeneration the drive bench at
+fast_cold gave a gain 2.37 dB above the small-signal gain at 6 dBm out and a PAE of 9.76%, the
+compress sweep at fast_cold stalled in the output pair's self-heating (timestep too small at
+-12 dBm of drive, reltol 1e-4), and the adaptive bench gave closed-loop 1 dB points of only
+1.65 dBm at slow_cold and 0.67 dBm at slow_hot (outside CI, cells with 36 base units). A staircase
+at fast_cold with reltol 1e-3 showed the gain rising 1.4 dB by 5.5 dBm out with the output pair at
+17 mA, so the stall is numerical, while the expansion is real.
+
+Two weaker detectors were tried against the drive bench at fast_cold, each alone and with the
+smaller bias-side centre-tap capacitor:
+
+.. table:: Detector trials at fast_cold, drive bench, schematic
+
+   =================================== ================ ========= ========
+   detector                            gain at 6 dBm    AM-PM     PAE
+   =================================== ================ ========= ========
+   24 fF, 455 ohm                      +2.37 dB         4.4 deg   9.76%
+   18 fF, 455 ohm                      +1.93 dB         6.5 deg   10.12%
+   24 fF, 650 ohm                      +1.54 dB         2.1 deg   10.34%
+   =================================== ================ ========= ========
+
+The 650 ohm degeneration was taken into the cell, and the RF transients of the compress, drive and
+adaptive benches now run at reltol 1e-3, as the envelope bench already did. The whole run on the
+schematic then gave OP1dB of 7.71 dBm at tt, 0.50 dBm at slow_cold, 0.21 dBm at slow_hot and
+9.93 dBm at fast_cold, and gain at 6 dBm out 0.44 dB below the small-signal gain at tt, 2.68 dB and
+2.75 dB below at the slow corners and 1.54 dB above at fast_cold.
+
+A detector of fixed strength lifts the current by an amount set by the swing, while the current
+that the output pair needs at a given output power follows the process and the supply. The next
+change is a detector bias that follows the trimmed reference current rather than the supply, and a
+loop whose gain at the slow corners is raised without raising it at fast_cold.

@@ -18,40 +18,47 @@ rf_in -> [input balun] -> [driver] -> [interstage] -> [output pair] -> [output b
 
 ## Results
 
-All figures come from one run of `.ci/run` on a clean clone (`signoff run signoff/pa60.toml`, the whole configuration) and are simulated on the schematic netlists with estimated wire loads. No layout is drawn yet, so no figure comes from an extracted layout. Rows marked pending are in `signoff/pending` with their reasons. Every RF bench trims at 27 C and 1.2 V first and then measures at the corner.
+The amplifier's figures come from one whole run of `signoff run signoff/pa60.toml` on the schematic netlists with estimated wire loads, made on the commit that `.ci/run` then ran on a clean clone (the CI run gave the same verdict). Rows marked pending are in `signoff/pending` with their reasons. Every RF bench trims at 27 C and 1.2 V first and then measures at the corner.
 
 | row (bench) | limit | tt | slow_cold | slow_hot | fast_cold | status |
 |---|---|---|---|---|---|---|
-| OP1dB, dBm (compress) | ≥ 6 | -0.46 | -3.13 | -0.02 | -1.61 | missed, pending |
-| small-signal gain, dB (ac) | ≥ 12 | 23.86 | 20.90 | 18.46 | 27.61 | met |
-| gain drop at 6 dBm out, dB (drive) | ±1 | 3.55 | 4.79 | 4.11 | 3.38 | missed, pending |
-| AM-PM at 6 dBm out, deg (drive) | ±6 | 1.64 | 3.72 | 1.75 | -0.36 | met |
-| PAE at 6 dBm out, % (drive) | ≥ 10 | 12.4 | 13.6 | 11.8 | 11.7 | met |
-| adaptive OP1dB gain, dB (adaptive) | ≥ 2, tt only | 0.21 | | | | missed, pending |
-| peak Vce at 1.26 V, V (drive) | reported | 1.75 | 1.72 | 1.72 | 1.78 | stretch |
-| K, differential (stability) | > 1 | 3.44 | 4.48 | 6.50 | 1.54 | met |
-| mu, differential (stability) | > 1 | 1.052 | 1.051 | 1.064 | 1.038 | met |
-| K, common mode (stability) | > 1 | 6.35 | 12.1 | 13.0 | 2.70 | met |
-| mu, common mode (stability) | > 1 | 1.136 | 1.136 | 1.136 | 1.136 | met |
-| output with no input, dBm (quiet) | ≤ -40 | -260 | -263 | -261 | -260 | met |
+| OP1dB, dBm (compress) | ≥ 6 | 7.71 | 0.50 | 0.21 | 9.93 | missed at the slow corners, pending |
+| small-signal gain, dB (ac) | ≥ 12 | 23.58 | 21.37 | 17.12 | 28.30 | met |
+| gain drop at 6 dBm out, dB (drive) | ±1 | 0.44 | 2.68 | 2.75 | -1.54 | missed, pending |
+| AM-PM at 6 dBm out, deg (drive) | ±6 | -3.46 | -0.46 | -0.65 | 2.17 | met |
+| PAE at 6 dBm out, % (drive) | ≥ 10 | 11.5 | 12.8 | 11.2 | 10.3 | met |
+| adaptive OP1dB gain, dB (adaptive) | ≥ 2, tt only | 8.70 | | | | met |
+| peak Vce at 1.26 V, V (drive) | reported | 1.75 | 1.72 | 1.71 | 1.76 | stretch |
+| K, differential (stability) | > 1 | 4.40 | 5.21 | 8.32 | 2.02 | met |
+| mu, differential (stability) | > 1 | 1.069 | 1.065 | 1.070 | 1.058 | met |
+| K, common mode (stability) | > 1 | 7.41 | 12.9 | 13.4 | 3.07 | met |
+| mu, common mode (stability) | > 1 | 1.136 | 1.136 | 1.136 | 1.135 | met |
+| output with no input, dBm (quiet) | ≤ -40 | -260 | -260 | -263 | -260 | met |
 | largest internal tone, dBV (quiet) | ≤ -60 | -126 | -120 | -122 | -132 | met |
-| adaptive loop gain (envelope) | 0 to 0.8 | 0.064 | 0.067 | 0.117 | 0.261 | met |
-| bias settling, ns (envelope) | ≤ 0.5 | 0.80 | 0.80 | 0.88 | 0.84 | missed, pending |
+| adaptive loop gain (envelope) | 0 to 0.8 | 0.27 | 0.13 | 0.20 | 0.52 | met |
+| bias settling, ns (envelope) | ≤ 0.5 | 0.75 | 0.60 | 0.70 | 0.73 | missed, pending |
+| loop gain and settling in 20 mismatch samples (envelope_samples, project rows) | ≤ 0.8, ≤ 0.5 ns | | | | 7 of 20 samples unmeasured | pending |
 | start-up delay, µs (startup) | ≤ 1 | 0 | 0 | 0 | 0 | met |
-| trimmed current over 20 samples, % (trim, 27 C, 1.2 V) | ±6 | -1.8 to 2.8 | -0.7 to 4.0 | | -3.5 to 2.6 | met |
-| untrimmed spread over 20 samples, % (trim) | reported | -7.4 to 12.7 | -21.1 to -3.0 | | 7.9 to 30.2 | stretch |
-| drift after trim, % at -20 C / 85 C (drift) | reported | -16.8 / 20.4 | -16.5 / 20.3 | -16.5 / 20.3 | -16.8 / 20.8 | stretch |
-| quiescent power, mW (trim) | ≤ 26, tt only | 22.8 | | | | met |
-| power-up, trim and 60 GHz gain, dB (system) | ≥ 12 | 22.0 | 19.4 | 17.2 | 25.1 | met |
+| trimmed current over 20 samples, % (trim, 27 C, 1.2 V) | ±6 | -3.7 to 4.2 over the three processes | | | | met |
+| untrimmed spread over 20 samples, % (trim) | reported | -16.9 to 27.1 over the three processes | | | | stretch |
+| drift after trim, % from -20 C to 85 C (drift) | reported | -0.98 to 0.42 at every corner | | | | stretch |
+| quiescent power, mW (trim) | ≤ 26, tt only | 22.95 | | | | met |
+| power-up, trim and 60 GHz gain, dB (system) | ≥ 12 | 23.06 | | 16.82 worst | | met |
 | logic testbench failures and checks (logic) | 0, ≥ 32 | 0, 141 | | | | met |
 | unknown outputs after reset (reset) | 0 | 0 | | | | met |
 | model agreement, flow rows | | | | | | not built, pending |
 
-The system bench's analysis time was 47 s at tt, 46 s at slow_cold, 54 s at slow_hot and 50 s at fast_cold. The whole CI run took 18 min 42 s of wall time on 8 cores (128 CPU minutes).
+The trim search ended on codes 11 to 19 at tt, 19 to 28 at slow_cold and 3 to 11 at fast_cold over the 20 samples. The system bench's analysis time was 56 s at tt, 56 s at slow_cold, 59 s at slow_hot and 62 s at fast_cold.
+
+The drawn core `pa60_core` (driver, output pair, adaptive bias and DAC with their wiring) is drawn by one Magic script and has its own configuration, `signoff/pa60_core.toml`. Its figures come from the extracted layout (capacitance only): zero DRC errors, an LVS match, and core_gain of 23.92 dB at tt, 21.01 dB at slow_cold, 16.54 dB at slow_hot and 30.55 dB at fast_cold (limit 12 dB), each at the code nearest the 8.0 mA target at 27 C and 1.2 V. The amplifier's configuration does not yet simulate the extracted core (pending). A transient on the extracted core took 2.3 times the CPU time of the same transient on the schematic (drawn core notes).
+
+![pa60_core layout](doc/pa60_core.png)
+
+CI_TIME_LINE
 
 ## Use
 
-The sign-off command `signoff` is a tool that the project needs, together with ngspice 45, xschem, Icarus Verilog and the IHP SG13G2 kit under `PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`, which CI prints.
+The sign-off command `signoff` is a tool that the project needs, together with ngspice 45, xschem, Icarus Verilog, Magic, KLayout's Python module and the IHP SG13G2 kit under `PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`, which CI prints.
 
 On a fresh machine:
 
@@ -60,7 +67,7 @@ make system      # main job: power-up, trim and 60 GHz gain of the whole circuit
 bash .ci/run     # the tests: unit tests, then signoff run on every configuration
 ```
 
-`make test` is the test command that `.ci/run` runs after installing what it needs.
+`make test` is the test command that `.ci/run` runs after installing what it needs. `make layout` draws the core into `build/layout`, `make trim60` runs the 60-sample trim that CI leaves out and writes its record into `doc/trim60.rst`, and `make crossings` runs the crossings that `doc/crossings.rst` records.
 
 ## Layout of the repository
 
@@ -68,9 +75,11 @@ bash .ci/run     # the tests: unit tests, then signoff run on every configuratio
 |---|---|
 | cells | leaf cells as xschem schematics (driver, output pair, adaptive bias, bias DAC, trim comparator) |
 | spice | the drawn core `pa60_core` and the top level `pa60` with its coils, in SPICE |
+| layout | the Magic script that draws `pa60_core`, the npn PCell writer and the picture script |
 | logic | the trim search `pa60_trim` and its testbenches |
 | benches | ngspice decks and command benches, one for each bench of the sign-off configuration |
 | pa60meas | measurement code used by the benches (Fourier, compression search, loop gain, stability factors, trim) |
-| signoff | the sign-off configuration, the locked limits and the pending list |
-| doc | design notes, the review table and the trim procedure |
+| signoff | the sign-off configurations of the amplifier and of the drawn core, the locked limits and the pending list |
+| crossings | a configuration of the process crossings, run outside CI by `make crossings` |
+| doc | design notes, the review table, the trim procedure, the 60-sample trim record and the crossings |
 | tests | unit tests of the measurement code and planted faults |
