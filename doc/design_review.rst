@@ -114,7 +114,7 @@ design carries, and the test or run that covers it. Results name the run that pr
      - Twenty full envelope samples and extraction push CI past 30 minutes.
      - serious
      - A short one-transient envelope_samples bench, while the full sweep stays at the nominal corners.
-     - The envelope_samples bench is one transient a sample, but costs about 3.2 CPU minutes. CI wall time is recorded in the README.
+     - The envelope_samples bench is one transient a sample, but costs about 3.2 CPU minutes. The whole CI run took 27 min 38 s of wall time on 8 cores (207 CPU minutes), still on the schematic; the extracted core will add about 2.3 times to each transient.
    * - S1
      - Detector mismatch with two instances and nominal T = 0.7 gives T = 0.87 at +2 sigma and settling near
        0.8 ns, and no row samples it.

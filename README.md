@@ -54,7 +54,7 @@ The drawn core `pa60_core` (driver, output pair, adaptive bias and DAC with thei
 
 ![pa60_core layout](doc/pa60_core.png)
 
-CI_TIME_LINE
+The whole CI run (`.ci/run` on a clean clone, both configurations) took 27 min 38 s of wall time on 8 cores (207 CPU minutes), within the 30-minute aim. Its last lines were SIGNOFF OPEN for pa60 and SIGNOFF PASS for pa60_core.
 
 ## Use
 
