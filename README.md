@@ -18,7 +18,7 @@ rf_in -> [input balun] -> [driver] -> [interstage] -> [output pair] -> [output b
 
 ## Results
 
-The amplifier's figures come from one whole run of `signoff run signoff/pa60.toml` on the schematic netlists with estimated wire loads, made on the commit that `.ci/run` then ran on a clean clone (the CI run gave the same verdict). Rows marked pending are in `signoff/pending` with their reasons. Every RF bench trims at 27 C and 1.2 V first and then measures at the corner.
+The amplifier's figures come from the CI run of this landing (`.ci/run` on a clean clone at commit 0724f4b, `signoff run signoff/pa60.toml` whole) and are simulated on the schematic netlists with estimated wire loads. A run of the same configuration in the working tree before it gave the same figures to the last digit. Rows marked pending are in `signoff/pending` with their reasons. Every RF bench trims at 27 C and 1.2 V first and then measures at the corner.
 
 | row (bench) | limit | tt | slow_cold | slow_hot | fast_cold | status |
 |---|---|---|---|---|---|---|
