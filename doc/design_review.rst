@@ -109,7 +109,7 @@ design carries, and the test or run that covers it. Results name the run that pr
      - A square-law detector needs T near 1 to double the current, and its T grows 41% in the cold.
      - serious
      - rppd degeneration makes the detector nearly linear, with T at most 0.55 at every corner.
-     - rppd degeneration (650 ohm) on four detector instances a side, biased near conduction. Envelope bench in the last whole run: T at most 0.52 (fast_cold), within 0.55. adaptive_gain 8.70 dB at tt in the whole run. Outside CI on the 455 ohm detector (output compression notes): 4.04 dB at slow_cold and 2.65 dB at slow_hot; the fast_cold run stalled in the output pair's self-heating before the RF transients moved to reltol 1e-3. The slow corners stay under 3 dB.
+     - rppd degeneration (650 ohm) on four detector instances a side, biased near conduction. Envelope bench in the CI run: T at most 0.52 (fast_cold), within 0.55. adaptive_gain on the schematic: 8.70 dB at tt in the CI run, and outside CI with the same cells (adaptive bench, one run at each corner) 2.68 dB at slow_cold, 1.93 dB at slow_hot and 10.73 dB at fast_cold. The slow corners stay under the plan's 3 dB, slow_hot under 2 dB, because the detector's strength does not follow the process (output compression notes).
    * - R19
      - Twenty full envelope samples and extraction push CI past 30 minutes.
      - serious

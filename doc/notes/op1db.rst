@@ -220,3 +220,19 @@ A detector of fixed strength lifts the current by an amount set by the swing, wh
 that the output pair needs at a given output power follows the process and the supply. The next
 change is a detector bias that follows the trimmed reference current rather than the supply, and a
 loop whose gain at the slow corners is raised without raising it at fast_cold.
+
+The adaptive bench, run once at each corner outside CI on the cells of the CI run, gave the
+following 1 dB points with the loop closed and open, each trimmed in its own mode at 27 C and 1.2 V.
+
+.. table:: Adaptive bench at the four corners, schematic
+
+   =========== ============== ============ ============
+   corner      closed (dBm)   open (dBm)   gain (dB)
+   =========== ============== ============ ============
+   tt          7.71           -0.99        8.70
+   slow_cold   0.50           -2.18        2.68
+   slow_hot    0.21           -1.73        1.93
+   fast_cold   9.93           -0.80        10.73
+   =========== ============== ============ ============
+
+The tt row is from the CI run. The loop adds less than the plan's 3 dB at both slow corners.
