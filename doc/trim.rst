@@ -29,28 +29,29 @@ supplies its base current, and a 16 to 1 mirror copies that current.
 DAC range
 ---------
 
-The DAC current into the reference npn is I_base + code x I_LSB, with I_base 36 units of 10 uA and
-I_LSB one unit. At tt the dac bench gives 371 uA at code 0, 524 uA at code 16 and 666 uA at code
-31, a mean step of 9.5 uA. The reference sums a delta-Vbe/R and a Vbe/R term, so a part trimmed at
-27 C keeps its output pair current within 1.5% from -20 C to 85 C (drift bench at tt, slow_hot and
-fast_cold, schematic with 34 base units).
+The DAC current into the reference npn is I_base + code x I_LSB, with I_base 34 units of 10 uA and
+I_LSB one unit. At tt with 36 base units the dac bench gave 371 uA at code 0, 524 uA at code 16
+and 666 uA at code 31, a mean step of 9.5 uA, and the two units removed since take about 20 uA off
+every code. The reference sums a delta-Vbe/R and a Vbe/R term, so a part trimmed at 27 C keeps its
+output pair current within -0.98% to +0.42% from -20 C to 85 C (drift bench in the CI run, every
+corner, schematic).
 
-I_base is set from the untrimmed spread so that every sample ends within codes 2 to 29. The trim
-bench over 60 mismatch samples of each process (schematic with 36 base units, at 27 C and 1.2 V)
-gives:
+I_base is set from the untrimmed spread so that every sample ends within codes 2 to 29. The
+detector's idle current (about 20 uA) adds to the DAC current in the reference, so I_base is 34
+units. The trim bench over 60 mismatch samples of each process (``make trim60``, schematic, at 27 C
+and 1.2 V, recorded in the 60-sample trim record) gives:
 
 ========== ================= ========== ==============
 process    untrimmed, %      codes      trimmed, %
 ========== ================= ========== ==============
-tt         -5.3 to +12.7     10 to 20   -3.5 to +3.4
-slow_cold  -18.3 to -1.9     18 to 29   -2.0 to +5.0
-fast_cold  +9.6 to +29.3     2 to 11    -5.5 to +2.9
+tt         -6.4 to +10.9     8 to 20    -4.4 to +3.0
+slow_cold  -19.3 to -3.7     17 to 30   -2.9 to +4.2
+fast_cold  +8.2 to +27.5     1 to 12    -5.9 to +1.4
 ========== ================= ========== ==============
 
-No search ended with trim_range set. The 180 samples fill the range exactly, codes 2 and 29 each
-being reached, so there is no margin left at either end. Without mismatch the search ends at code 15
-at tt, and code 16, which the logic loads at reset, gives +2.3% there. Every sample is listed in
-Trim over 60 mismatch samples.
+No search ended with trim_range set, but one slow_cold sample ended at code 30 and one fast_cold
+sample at code 1, so the spread of -19% to +28% is wider than codes 2 to 29 cover. A wider range
+needs a larger step, since half a step bounds the quantization error.
 
 Tester procedure
 ----------------

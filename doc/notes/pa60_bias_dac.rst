@@ -106,3 +106,12 @@ trims to code 31 with trim_range set (the cold current was low, as above) and me
 The Vbe cell has no start-up of its own. Its collector current comes from the delta-Vbe cell, so it
 is off while that cell is off, and the kick still sees the sink diode low. Once the delta-Vbe cell
 runs, the collector of QC rises and MNF turns MPG on.
+
+Detector idle current moves the codes
+-------------------------------------
+
+Biasing the adaptive detector near conduction added about 20 uA of idle current to the reference,
+which moved every trim code down by two. With 36 base units the trim bench over 20 samples then
+ended at codes 2 to 7 at fast_cold and 19 to 25 at slow_cold, so two base units were removed again
+(34 units). The 60-sample record on those cells (``make trim60``) reaches code 1 at fast_cold and
+code 30 at slow_cold, one sample each, so the range no longer covers the whole spread.
