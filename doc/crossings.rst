@@ -4,7 +4,10 @@ Crossings
 The specification's corners keep the process, the passives and the transistors together, and tie
 the slow process to 1.14 V and the fast one to 1.26 V and -20 C. Three crossings outside those
 corners are run once, outside CI, on each block's shortest bench. Every figure below is from the
-schematic netlists with estimated wire loads, one nominal run (no mismatch) at each crossing.
+schematic netlists with estimated wire loads, one nominal run (no mismatch) at each crossing, on the
+cells before the detector was biased near conduction and before the DAC's Vbe/R term. The stability
+bench alone was run again at the three crossings on the cells of the CI run (see the end of this
+page).
 
 .. list-table::
    :header-rows: 1
@@ -219,3 +222,21 @@ Run time
 ``make crossings`` took 6 min 50 s of wall time and 10 min 43 s of CPU time. The longest single
 runs were envelope_samples (83 s and 120 s of CPU for trim and transient at the passives crossings)
 and the system bench (47 s to 66 s of analysis time).
+
+Stability on the current cells
+------------------------------
+
+The stability bench was run again at the three crossings on the cells of the CI run of this landing
+(``signoff sim crossings/pa60_crossings.toml stability``, schematic). The least figures over both
+codes were:
+
+==========================  ==========  ===========  ==========  ===========
+crossing                    K, diff.    mu, diff.    K, common   mu, common
+==========================  ==========  ===========  ==========  ===========
+fast_hot                    4.33        1.070        4.01        1.136
+slow_hbt_fast_passives      7.15        1.070        6.29        1.136
+fast_hbt_slow_passives      -2.79       0.477        8.55        1.136
+==========================  ==========  ===========  ==========  ===========
+
+The differential mode at fast_hbt_slow_passives is still potentially unstable, so the
+over-neutralization stands and is listed in pending.
