@@ -44,6 +44,27 @@ def injection_pwl():
     return "pwl(" + " ".join(points) + ")"
 
 
+def control(name, step, t_end):
+    """Saves, transient and wrdata of an envelope run, with the columns that read_run expects."""
+    return f""".save v(src) v(rf_out) v(xdut.vb_out) v({EMITTERS[0]}) v({EMITTERS[1]}) l.xdut.xw_out_feed.lw#branch
+.control
+set num_threads=1
+* with reltol=1e-4 the output pair's self-heating stalls the step near 0 dBm of drive
+option method=gear reltol=1e-3
+tran {step} {t_end:.4e}
+wrdata {name}.txt v(src) v(rf_out) v(xdut.vb_out) v({EMITTERS[0]}) v({EMITTERS[1]})
++ l.xdut.xw_out_feed.lw#branch
+.endc
+.end
+"""
+
+
+def read_run(corner, name):
+    data = spice.read_wrdata(Path(corner.workdir) / f"{name}.txt", COLUMNS)
+    data["emitter"] = data["emitter1"] + data["emitter2"]
+    return data
+
+
 def envelope_deck(corner, code, closed, name):
     pwl, t_end, _ = rf_pwl(LEVELS_DBM, HOLD, ramp=RAMP, start=RAMP)
     deck = corner.deck_head("* pa60 adaptive bias: drive steps and injected current at constant drive")
@@ -56,26 +77,14 @@ rload rf_out 0 {LOAD_OHMS}
 * small current step into the reference node
 iinject 0 xdut.xcore.ib_output {injection_pwl()}
 
-.save v(src) v(rf_out) v(xdut.vb_out) v({EMITTERS[0]}) v({EMITTERS[1]}) l.xdut.xw_out_feed.lw#branch
-.control
-set num_threads=1
-* with reltol=1e-4 the output pair's self-heating stalls the step near 0 dBm of drive
-option method=gear reltol=1e-3
-tran 0.5p {t_end:.4e}
-wrdata {name}.txt v(src) v(rf_out) v(xdut.vb_out) v({EMITTERS[0]}) v({EMITTERS[1]})
-+ l.xdut.xw_out_feed.lw#branch
-.endc
-.end
-"""
+{control(name, "0.5p", t_end)}"""
     return deck
 
 
 def simulate(corner, code, closed):
     name = "envelope_closed" if closed else "envelope_open"
     corner.run(envelope_deck(corner, code, closed, name), name)
-    data = spice.read_wrdata(Path(corner.workdir) / f"{name}.txt", COLUMNS)
-    data["emitter"] = data["emitter1"] + data["emitter2"]
-    return data
+    return read_run(corner, name)
 
 
 def level_figures(data, index):

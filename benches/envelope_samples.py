@@ -4,11 +4,10 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from envelope import COLUMNS, EMITTERS, INJECTED, LEVELS_DBM, PERIOD, RAMP  # noqa: E402
+from envelope import INJECTED, LEVELS_DBM, PERIOD, RAMP, control, read_run  # noqa: E402
 from rfbench import F0, LOAD_OHMS, Corner, fixture, rf_source  # noqa: E402
 from trim_search import search  # noqa: E402
 
-from pa60meas import spice  # noqa: E402
 from pa60meas.errors import MeasurementError  # noqa: E402
 from pa60meas.fourier import harmonic, power_dbm  # noqa: E402
 from pa60meas.loopgain import largest, loop_gain, pulse_step, step_settling, whole_period_mean  # noqa: E402
@@ -34,11 +33,6 @@ T_OPEN = FIRST_CLOSED + len(DRIVES_DBM)
 INJECTED_LEVELS = [index for index, settle in enumerate(SETTLES) if settle]
 
 
-def schedule():
-    _, t_end, starts = rf_source(LEVELS, HOLDS, ramp=RAMP, start=RAMP)
-    return t_end, starts
-
-
 def injection_pwl(starts):
     points = ["0 0"]
     for index in INJECTED_LEVELS:
@@ -62,18 +56,8 @@ rload rf_out 0 {LOAD_OHMS}
 * small current step into the reference node
 iinject 0 xdut.xcore.ib_output {injection_pwl(starts)}
 
-.save v(src) v(rf_out) v(xdut.vb_out) v({EMITTERS[0]}) v({EMITTERS[1]}) l.xdut.xw_out_feed.lw#branch
-.control
-set num_threads=1
-* reltol=1e-3 as in the envelope bench, where 1e-4 stalls in the output pair's self-heating
-option method=gear reltol=1e-3
-tran 1p {t_end:.4e}
-wrdata {name}.txt v(src) v(rf_out) v(xdut.vb_out) v({EMITTERS[0]}) v({EMITTERS[1]})
-+ l.xdut.xw_out_feed.lw#branch
-.endc
-.end
-"""
-    return deck
+{control(name, "1p", t_end)}"""
+    return deck, t_end, starts
 
 
 def drive_figures(data, starts, index):
@@ -96,10 +80,9 @@ def main():
     trim_cpu = corner.cpu_seconds
 
     name = "envelope_samples"
-    corner.run(samples_deck(corner, code, name), name)
-    data = spice.read_wrdata(Path(corner.workdir) / f"{name}.txt", COLUMNS)
-    data["emitter"] = data["emitter1"] + data["emitter2"]
-    t_end, starts = schedule()
+    deck, t_end, starts = samples_deck(corner, code, name)
+    corner.run(deck, name)
+    data = read_run(corner, name)
 
     gains = {}
     for offset, drive in enumerate(DRIVES_DBM):
