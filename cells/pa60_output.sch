@@ -191,14 +191,14 @@ C {lab_pin.sym} 2200 530 0 0 {name=l126 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 2300 500 0 0 {name=CEN8 model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2300 470 0 0 {name=l127 lab=en8}
 C {lab_pin.sym} 2300 530 0 0 {name=l128 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=CNP model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=CNP model=cap_cmim w=4.1e-6 l=4.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 870 0 0 {name=l129 lab=in_p}
 C {lab_pin.sym} 0 930 0 0 {name=l130 lab=out_n}
-T {cancels cbc of the n array} 30 850 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 900 0 0 {name=CNN model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
+T {cancels cbc of the n array, middle of the stable window} 30 850 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 900 0 0 {name=CNN model=cap_cmim w=4.1e-6 l=4.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 870 0 0 {name=l131 lab=in_n}
 C {lab_pin.sym} 200 930 0 0 {name=l132 lab=out_p}
-T {cancels cbc of the p array} 230 850 0 0 0.2 0.2 {}
+T {cancels cbc of the p array, middle of the stable window} 230 850 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 400 900 0 0 {name=CWOP model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 400 870 0 0 {name=l133 lab=out_p}
 C {lab_pin.sym} 400 930 0 0 {name=l134 lab=vss}

@@ -240,3 +240,26 @@ fast_hbt_slow_passives      -2.79       0.477        8.55        1.136
 
 The differential mode at fast_hbt_slow_passives is still potentially unstable, so the
 over-neutralization stands and is listed in pending.
+
+Output neutralization cut to 4.1 um
+-----------------------------------
+
+The output pair's neutralization capacitors were then cut from 4.5 um to 4.1 um a side (stability
+design notes, section on the neutralization window). The stability testbench at the three
+crossings on the changed cells gave the following differential and common-mode minima. Every
+crossing now meets the specification's K and mu limits.
+
+.. table:: Stability at the crossings, output neutralization 4.1 um, schematic
+
+   ======================== ========== =========== ========== ===========
+   crossing                 K diff.    mu diff.    K common   mu common
+   ======================== ========== =========== ========== ===========
+   fast_hot                 5.11       1.070       3.99       1.136
+   slow_hbt_fast_passives   3.16       1.070       6.24       1.136
+   fast_hbt_slow_passives   3.50       1.058       8.48       1.136
+   ======================== ========== =========== ========== ===========
+
+The command was ``signoff sim crossings/pa60_crossings.toml stability --corner
+fast_hot,slow_hbt_fast_passives,fast_hbt_slow_passives``. The other benches were not run again
+at the crossings.
+

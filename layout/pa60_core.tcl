@@ -9,7 +9,7 @@ set output_nx 2
 set ballast_w 2.0
 set ballast_l 0.5
 set bypass_side 20.0
-set output_neutral_side 4.5
+set output_neutral_side 4.1
 set output_shunt {2.0 0.96}
 
 # driver

@@ -167,8 +167,45 @@ At the crossing of fast transistors (ff, hbt bcs) with slow passives (rppd and c
 with the least mu at 67 GHz, and the small-signal gain peaks at 33.8 dB at 69.5 GHz. The same
 corner with only cap_cmim at wcs gives mu 0.441, and with only rppd at wcs mu 1.049. The
 neutralization capacitors grow with the capacitor corner while the collector-base capacitance they
-cancel shrinks on fast transistors, so the output pair is over-neutralized. No fix has been chosen.
-Candidates are a smaller neutralization capacitor, which gives up some of the margin at slow
-corners, or a series rppd in each neutralization branch, so that the branch loses its effect where
-it overshoots. The quiet bench at the same crossing showed no oscillation with the real baluns.
-The crossing's figures and runs are in the crossings document.
+cancel shrinks on fast transistors, so the output pair is over-neutralized. The quiet
+bench at the same crossing showed no oscillation with the real baluns. The crossing's figures and
+runs are in the crossings document.
+
+Neutralization window
+---------------------
+
+The stability testbench was run on scratch copies of the output and driver netlists with the
+output pair's neutralization capacitor side changed, alone or with the output shunt resistor
+shortened or with an ideal series inductance (loss at Q = 15) in every neutralization branch. Each
+run takes about 2 s. The figures are the differential minima at code 31, and the port gain is the
+differential S21 at 60 GHz between the stability ports, a proxy for the stage gain.
+
+.. table:: Output neutralization capacitor, schematic, differential K and mu
+
+   ================================ ============== ============== ======================= ==========
+   change                           tt             fast_cold      fast transistors,       port gain
+                                                                  slow passives           tt (dB)
+   ================================ ============== ============== ======================= ==========
+   none (4.5 um)                    4.40, 1.069    2.02, 1.058    -2.79, 0.477            25.6
+   4.2 um                           8.49, 1.070    4.87, 1.070    0.83, 0.987             24.4
+   4.1 um                           8.16, 1.070    3.49, 1.070    3.50, 1.058             24.1
+   4.0 um, driver 4.3 um            4.72, 1.070    0.39, 0.943    7.00, 1.070             24.0
+   3.8 um                           2.68, 1.070    -4.79, 0.712   5.69, 1.070             23.4
+   4.2 um, shunt l = 0.5 um         9.71, 1.070    5.53, 1.070    2.35, 1.042             22.6
+   4.1 um, 5 pH in every branch     9.73, 1.070    4.78, 1.070    0.64, 0.987             24.2
+   4.1 um, 8 pH in every branch     9.87, 1.070    5.79, 1.070    0.12, 0.144             24.2
+   4.0 um, driver 4.3 um, 8 pH      6.03, 1.070    1.11, 1.009    0.83, 0.996             24.0
+   ================================ ============== ============== ======================= ==========
+
+Too little neutralization fails at fast_cold near 46 GHz and too much fails at the crossing near
+72 GHz, so the usable side of the output capacitor lies between about 4.05 um and 4.2 um, a window
+of about 7% in capacitance. The output capacitors were cut to 4.1 um, the middle of that window,
+for about 1.5 dB less port gain at 60 GHz.
+
+A series inductance in the branch raises the branch's effective capacitance with frequency, so it
+over-neutralizes above the carrier. With 5 pH or more the window closes, and no capacitor side
+holds both fast_cold and the crossing. The crossed lines as drawn are estimated at 27 pH to 31 pH
+(layout notes). A shorter shunt resistor across the output bases widens the window for about
+1.5 dB more gain, and a series rppd in the branch made every case worse. The lines must therefore
+be drawn much shorter, or the stage needs more damping than the shunt gives, before the extracted
+core can count as stable with its line inductance.
