@@ -236,3 +236,25 @@ following 1 dB points with the loop closed and open, each trimmed in its own mod
    =========== ============== ============ ============
 
 The tt row is from the CI run. The loop adds less than the plan's 3 dB at both slow corners.
+
+Smaller output neutralization
+-----------------------------
+
+Cutting the output pair's neutralization capacitors from 4.5 um to 4.1 um a side, a change made
+for stability (stability design notes), also moved the 1 dB point at the slow corners. The compress
+testbench on the schematic (``signoff sim signoff/pa60.toml compress``) gave:
+
+.. table:: Compress bench, neutralization 4.1 um, schematic
+
+   =========== ============= ============= ================== =============
+   corner      OP1dB (dBm)   before (dBm)  up against down    driver drop
+   =========== ============= ============= ================== =============
+   tt          7.66          7.71          -0.17 dB           1.18 dB
+   slow_cold   2.56          0.50          -0.33 dB           0.06 dB
+   slow_hot    2.16          0.21          0.04 dB            0.09 dB
+   fast_cold   9.39          9.93          0.00 dB            4.56 dB
+   =========== ============= ============= ================== =============
+
+The slow corners gained about 2 dB and still miss 6 dBm. At fast_cold the driver's own gain has
+fallen 4.6 dB at the amplifier's 1 dB point, so there the driver, not the output pair, sets the
+figure.
