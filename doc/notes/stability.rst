@@ -209,3 +209,12 @@ holds both fast_cold and the crossing. The crossed lines as drawn are estimated 
 1.5 dB more gain, and a series rppd in the branch made every case worse. The lines must therefore
 be drawn much shorter, or the stage needs more damping than the shunt gives, before the extracted
 core can count as stable with its line inductance.
+
+With 15 pH in every branch of both stages, the output capacitor side was swept over 3.9, 4.0 and
+4.1 um against the driver's over 4.0, 4.2 and 4.4 um. None of the nine pairs held K above 1 at both
+fast_cold and the crossing. The least failing pairs were 4.0 um with 4.4 um (fast_cold K 2.56, the
+crossing K 0.32 and mu -0.91 at 120 GHz) and 4.0 um with 4.2 um (fast_cold K 1.60, the crossing K
+-0.47). With the inductance in the driver alone, its capacitor cut to 4.2 um cleared the crossing
+(K 1.57, mu 1.044), so the driver's own window matters as much as the output pair's. A shorter
+driver shunt (l = 0.5 um) or a smaller output emitter bypass (14 um) did not clear the crossing
+at 15 pH either.
