@@ -65,19 +65,6 @@ drive it moved by about 1 mV, against 10 mV with the divided detector. The 10% b
 below the residual ripple of the period-averaged node, and the envelope bench reports the step as
 unsettled. At tt the same check failed on the step up, where the 48 GHz tone rides on vb_out.
 
-   change                                               step up     step down
-   ==================================================== =========== ============
-   none                                                 0.53 ns     0.80 ns
-   reference npn without self-heating (selft = 0)       0.45 ns     0.80 ns
-   detector bias feed 2 kohm instead of 10 kohm         faster      0.80 ns
-   interstage centre-tap decoupling 216 fF, not 600 fF  0.35 ns     0.68 ns
-   ==================================================== =========== ============
-
-Self-heating of the reference and the detector's coupling network are therefore not the cause of the
-slow step down. A smaller centre-tap capacitor helps both steps, but the overshoot from the base
-current remains. A source for vb_out with a lower impedance than the diode-connected reference, or
-a base-current path that does not pass through the reference, is what the step down needs.
-=======
 Loop opened and closed within one transient
 -------------------------------------------
 
@@ -116,4 +103,16 @@ Three changes were tried on a copy of the tt envelope deck, each alone:
 
 .. table:: Settling trials, envelope bench deck at tt, schematic
 
-   ==================================================== =========== =====
+   ==================================================== =========== ============
+   change                                               step up     step down
+   ==================================================== =========== ============
+   none                                                 0.53 ns     0.80 ns
+   reference npn without self-heating (selft = 0)       0.45 ns     0.80 ns
+   detector bias feed 2 kohm instead of 10 kohm         faster      0.80 ns
+   interstage centre-tap decoupling 216 fF, not 600 fF  0.35 ns     0.68 ns
+   ==================================================== =========== ============
+
+Self-heating of the reference and the detector's coupling network are therefore not the cause of the
+slow step down. A smaller centre-tap capacitor helps both steps, but the overshoot from the base
+current remains. A source for vb_out with a lower impedance than the diode-connected reference, or
+a base-current path that does not pass through the reference, is what the step down needs.
