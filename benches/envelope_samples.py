@@ -4,7 +4,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from envelope import INJECTED, LEVELS_DBM, PERIOD, RAMP, control, read_run  # noqa: E402
+from envelope import INJECTED, PERIOD, RAMP, control, read_run  # noqa: E402
 from rfbench import F0, LOAD_OHMS, Corner, fixture, rf_source  # noqa: E402
 from trim_search import search  # noqa: E402
 
@@ -12,32 +12,80 @@ from pa60meas.errors import MeasurementError  # noqa: E402
 from pa60meas.fourier import harmonic, power_dbm  # noqa: E402
 from pa60meas.loopgain import largest, loop_gain, pulse_step, step_settling, whole_period_mean  # noqa: E402
 
-# drives around the peak of the nominal loop gain at fast_cold (-15 dBm in the envelope bench)
-DRIVES_DBM = (-18, -15, -12)
-LOW, HIGH = LEVELS_DBM[0], LEVELS_DBM[1]
+# Nominal loop gain at fast_cold in this deck: 0.20, 0.28 and 0.25 at -26, -24 and -22 dBm of drive,
+# and 0.09 at -21 dBm, where the output nears saturation. At this corner vb_out moves by only a few
+# millivolts from -20 to -8 dBm, less than its own thermal creep, so the 10% settling of that step
+# is not defined. The steps therefore go from -36 dBm, where the loop is near idle, up to -20 dBm
+# and down to the drive of highest loop gain.
+LOW_DBM = -36
+HIGH_DBM = -20
+DRIVES_DBM = (-26, -24, -22)
 
 PULSE = 0.6e-9
 AFTER = 0.6e-9
 WINDOW_PERIODS = 8
 EDGE = 100e-12
+# a 1 ps step loses 0.8 dB of gain at fast_cold and reads the loop gain 0.07 low
+STEP = "0.5p"
 
-# The loop is closed from the start: LOW, a step up and a step down, then the drives with a pulse
-# injected in each. The loop then opens, and the drives repeat in reverse order. It cannot close
-# again within the run, because the detector bias recharges through a large resistor.
-LEVELS = [LOW, HIGH, LOW, *DRIVES_DBM, *reversed(DRIVES_DBM)]
-SETTLES = [None, None, None, 1.0e-9, 1.0e-9, 1.0e-9, 1.5e-9, 0.4e-9, 0.4e-9]
-HOLDS = [1.2e-9, 1.0e-9, 1.4e-9, 2.2e-9, 2.2e-9, 2.2e-9, 2.7e-9, 1.6e-9, 1.6e-9]
+# level, hold after its ramp, and the delay from the end of the ramp to the injected pulse
+SEGMENTS = [
+    (LOW_DBM, 0.6e-9, None),
+    (HIGH_DBM, 1.2e-9, None),
+    (-24, 2.8e-9, 1.6e-9),
+    (-22, 2.0e-9, 0.8e-9),
+    (-26, 2.2e-9, 1.0e-9),
+    (-26, 2.7e-9, 1.5e-9),
+    (-24, 1.6e-9, 0.4e-9),
+    (-22, 1.6e-9, 0.4e-9),
+]
 STEP_UP, STEP_DOWN = 1, 2
-FIRST_CLOSED = 3
-T_OPEN = FIRST_CLOSED + len(DRIVES_DBM)
-INJECTED_LEVELS = [index for index, settle in enumerate(SETTLES) if settle]
+
+# The loop opens at the start of this segment and cannot close again within the run, because the
+# detector bias recharges through a large resistor. The first open drive equals the last closed
+# one, so the opening is the only change there.
+OPENS = 5
+
+LEVELS = [level for level, _, _ in SEGMENTS]
+HOLDS = [hold for _, hold, _ in SEGMENTS]
+
+
+def pulse_times(starts, index):
+    t_on = starts[index] + RAMP + SEGMENTS[index][2]
+    return t_on, t_on + PULSE, t_on + PULSE + AFTER
+
+
+def drive_segments():
+    """Closed and open segment of each drive, in the order of DRIVES_DBM."""
+    pairs = []
+    for drive in DRIVES_DBM:
+        closed = [i for i, (level, _, pulse) in enumerate(SEGMENTS) if level == drive and pulse and i < OPENS]
+        opened = [i for i, (level, _, pulse) in enumerate(SEGMENTS) if level == drive and pulse and i >= OPENS]
+        if len(closed) != 1 or len(opened) != 1:
+            raise MeasurementError(f"drive {drive} dBm needs one closed and one open pulse")
+        pairs.append((drive, closed[0], opened[0]))
+    return pairs
+
+
+def check_segments():
+    for index, (_, hold, pulse) in enumerate(SEGMENTS):
+        if pulse is not None and pulse + PULSE + AFTER > hold + 1e-15:
+            raise MeasurementError(f"segment {index}: the pulse and the time after it overrun the hold")
+    if SEGMENTS[STEP_UP][2] is not None or LEVELS[STEP_UP] <= LEVELS[STEP_UP - 1]:
+        raise MeasurementError("the step up must rise into a segment without a pulse")
+    if LEVELS[STEP_DOWN] >= LEVELS[STEP_UP] or SEGMENTS[STEP_DOWN][2] is None:
+        raise MeasurementError("the step down must fall into a drive with a pulse")
+    if LEVELS[OPENS] != LEVELS[OPENS - 1]:
+        raise MeasurementError("the loop must open at the drive it was last measured at")
+    drive_segments()
 
 
 def injection_pwl(starts):
     points = ["0 0"]
-    for index in INJECTED_LEVELS:
-        t_on = starts[index] + RAMP + SETTLES[index]
-        t_off = t_on + PULSE
+    for index, (_, _, pulse) in enumerate(SEGMENTS):
+        if pulse is None:
+            continue
+        t_on, t_off, _ = pulse_times(starts, index)
         points += [f"{t_on:.6e} 0", f"{t_on + 10e-12:.6e} {INJECTED:.4g}",
                    f"{t_off:.6e} {INJECTED:.4g}", f"{t_off + 10e-12:.6e} 0"]
     return "pwl(" + " ".join(points) + ")"
@@ -45,7 +93,7 @@ def injection_pwl(starts):
 
 def samples_deck(corner, code, name):
     source, t_end, starts = rf_source(LEVELS, HOLDS, ramp=RAMP, start=RAMP)
-    t_open = starts[T_OPEN]
+    t_open = starts[OPENS]
     adaptive = f"pwl(0 {{vdd}} {t_open:.6e} {{vdd}} {t_open + EDGE:.6e} 0)"
     deck = corner.deck_head("* pa60 adaptive bias: loop gain at three drives and settling, one transient")
     deck += fixture(corner, code, adaptive)
@@ -56,25 +104,33 @@ rload rf_out 0 {LOAD_OHMS}
 * small current step into the reference node
 iinject 0 xdut.xcore.ib_output {injection_pwl(starts)}
 
-{control(name, "1p", t_end)}"""
+{control(name, STEP, t_end)}"""
     return deck, t_end, starts
 
 
 def drive_figures(data, starts, index):
     t = data["x"]
-    t_on = starts[index] + RAMP + SETTLES[index]
-    t_off = t_on + PULSE
+    t_on, t_off, t_end = pulse_times(starts, index)
     source, _ = harmonic(t, data["src"], F0, t_on, WINDOW_PERIODS)
     output, _ = harmonic(t, data["rf_out"], F0, t_on, WINDOW_PERIODS)
     return {
         "pin_dbm": power_dbm(source / 2, 50.0),
         "pout_dbm": power_dbm(output, LOAD_OHMS),
-        "step": pulse_step(t, data["emitter"], t_on, t_off, t_off + AFTER, WINDOW_PERIODS, PERIOD),
+        "step": pulse_step(t, data["emitter"], t_on, t_off, t_end, WINDOW_PERIODS, PERIOD),
         "iq_ma": 1e3 * whole_period_mean(t, data["iq"], t_on, WINDOW_PERIODS, PERIOD),
     }
 
 
+def step_window(starts, index):
+    """Drive step into a segment, from the ramp's midpoint to the end of the segment or its pulse."""
+    t_step = starts[index] + RAMP / 2
+    if SEGMENTS[index][2] is None:
+        return t_step, starts[index + 1]
+    return t_step, pulse_times(starts, index)[0]
+
+
 def main():
+    check_segments()
     corner = Corner()
     code = search(corner)
     trim_cpu = corner.cpu_seconds
@@ -85,9 +141,9 @@ def main():
     data = read_run(corner, name)
 
     gains = {}
-    for offset, drive in enumerate(DRIVES_DBM):
-        closed = drive_figures(data, starts, FIRST_CLOSED + offset)
-        opened = drive_figures(data, starts, len(LEVELS) - 1 - offset)
+    for drive, closed_index, open_index in drive_segments():
+        closed = drive_figures(data, starts, closed_index)
+        opened = drive_figures(data, starts, open_index)
         gain = loop_gain(opened["step"], closed["step"])
         gains[f"{drive} dBm"] = gain
         print(f"drive {drive} dBm: {closed['pin_dbm']:.2f} dBm in, {closed['pout_dbm']:.2f} dBm out,"
@@ -100,8 +156,12 @@ def main():
 
     settles = {}
     for index, step in ((STEP_UP, "up"), (STEP_DOWN, "down")):
-        t_step = starts[index] + RAMP / 2
-        settles[step] = step_settling(data["x"], data["vb_out"], t_step, starts[index + 1], PERIOD)
+        t_step, t_last = step_window(starts, index)
+        before = whole_period_mean(data["x"], data["vb_out"], t_step - RAMP / 2, WINDOW_PERIODS, PERIOD)
+        after = whole_period_mean(data["x"], data["vb_out"], t_last, WINDOW_PERIODS, PERIOD)
+        settles[step] = step_settling(data["x"], data["vb_out"], t_step, t_last, PERIOD)
+        print(f"step {step} from {LEVELS[index - 1]} to {LEVELS[index]} dBm: vb_out from {before:.4f} V"
+              f" to {after:.4f} V, judged over {(t_last - t_step) * 1e9:.2f} ns")
         print(f"settling_{step}_ns = {settles[step] * 1e9:.4f}")
     worst_step, worst_settle = largest(settles)
     print(f"slowest settling on the step {worst_step}")

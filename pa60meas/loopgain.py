@@ -93,8 +93,10 @@ def settling_time(t, v, t_step, band=0.1):
     change = final - before
     if change == 0:
         raise MeasurementError("the node did not move")
-    if np.ptp(v[tail]) > band * abs(change):
-        raise MeasurementError("the node had not settled by the end of the trace")
+    spread = float(np.ptp(v[tail]))
+    if spread > band * abs(change):
+        raise MeasurementError(f"the node had not settled by the end of the trace: its last fifth spans"
+                               f" {spread:.3g} against a band of {band * abs(change):.3g}")
     outside = np.abs(v - final) > band * abs(change)
     outside &= t >= t_step
     if not outside.any():

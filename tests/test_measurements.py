@@ -235,6 +235,20 @@ def test_step_settling_of_a_carrier_riding_node(direction, tau):
     assert settle == pytest.approx(tau * np.log(10), abs=0.15 / F0)
 
 
+@pytest.mark.parametrize("direction", [1, -1])
+def test_step_settling_slow_step_in_a_long_window(direction):
+    t = uneven_time(4e-9, points=80000)
+    tau = 0.5e-9
+    level = np.where(t < 1e-9, 0.9, 0.9 + direction * 0.06 * (1 - np.exp(-(t - 1e-9) / tau)))
+    v = level + 0.2 * np.sin(2 * np.pi * F0 * t)
+    settle = step_settling(t, v, 1e-9, 3.9e-9, 1 / F0)
+    # the tail mean of a window of 5.8 tau still lies 1.2% short of the final value
+    assert settle == pytest.approx(tau * np.log(10), rel=0.06)
+    assert settle > 1e-9
+    with pytest.raises(MeasurementError, match="spans"):
+        step_settling(t, v, 1e-9, 1.6e-9, 1 / F0)
+
+
 def test_step_settling_unsettled_or_garbled_fails():
     t = uneven_time(3e-9, points=60000)
     ramp = np.where(t < 1e-9, 0.0, t - 1e-9) * 1e8
