@@ -12,8 +12,8 @@ from pa60meas.errors import MeasurementError  # noqa: E402
 from pa60meas.fourier import harmonic, power_dbm  # noqa: E402
 from pa60meas.loopgain import largest, loop_gain, pulse_step, step_settling, whole_period_mean  # noqa: E402
 
-# Nominal loop gain at fast_cold in this deck: 0.20, 0.28 and 0.25 at -26, -24 and -22 dBm of drive,
-# and 0.09 at -21 dBm, where the output nears saturation. At this corner vb_out moves by only a few
+# Nominal loop gain at fast_cold in this deck: 0.25, 0.35 and 0.30 at -26, -24 and -22 dBm of drive,
+# and about 0.1 at -21 dBm, where the output nears saturation. At this corner vb_out moves by only a few
 # millivolts from -20 to -8 dBm, less than its own thermal creep, so the 10% settling of that step
 # is not defined. The steps therefore go from -36 dBm, where the loop is near idle, up to -20 dBm
 # and down to the drive of highest loop gain.
@@ -21,23 +21,27 @@ LOW_DBM = -36
 HIGH_DBM = -20
 DRIVES_DBM = (-26, -24, -22)
 
-PULSE = 0.6e-9
-AFTER = 0.6e-9
 WINDOW_PERIODS = 8
 EDGE = 100e-12
 # a 1 ps step loses 0.8 dB of gain at fast_cold and reads the loop gain 0.07 low
 STEP = "0.5p"
 
-# level, hold after its ramp, and the delay from the end of the ramp to the injected pulse
+# Closed, the emitters keep rising for about 1 ns after the pulse starts and fall as slowly after
+# it ends, so a 0.6 ns pulse read the loop gain at -24 dBm 0.09 low against 1.5 ns. Open, they
+# settle within 0.6 ns.
+CLOSED = (1.2e-9, 0.8e-9)
+OPEN = (0.6e-9, 0.6e-9)
+
+# level, hold after its ramp, and the delay, length and wait after of the injected pulse
 SEGMENTS = [
     (LOW_DBM, 0.6e-9, None),
     (HIGH_DBM, 1.2e-9, None),
-    (-24, 2.8e-9, 1.6e-9),
-    (-22, 2.0e-9, 0.8e-9),
-    (-26, 2.2e-9, 1.0e-9),
-    (-26, 2.7e-9, 1.5e-9),
-    (-24, 1.6e-9, 0.4e-9),
-    (-22, 1.6e-9, 0.4e-9),
+    (-24, 3.6e-9, 1.6e-9, *CLOSED),
+    (-22, 2.8e-9, 0.8e-9, *CLOSED),
+    (-26, 3.0e-9, 1.0e-9, *CLOSED),
+    (-26, 2.7e-9, 1.5e-9, *OPEN),
+    (-24, 1.6e-9, 0.4e-9, *OPEN),
+    (-22, 1.6e-9, 0.4e-9, *OPEN),
 ]
 STEP_UP, STEP_DOWN = 1, 2
 
@@ -46,21 +50,23 @@ STEP_UP, STEP_DOWN = 1, 2
 # one, so the opening is the only change there.
 OPENS = 5
 
-LEVELS = [level for level, _, _ in SEGMENTS]
-HOLDS = [hold for _, hold, _ in SEGMENTS]
+LEVELS = [segment[0] for segment in SEGMENTS]
+HOLDS = [segment[1] for segment in SEGMENTS]
 
 
 def pulse_times(starts, index):
-    t_on = starts[index] + RAMP + SEGMENTS[index][2]
-    return t_on, t_on + PULSE, t_on + PULSE + AFTER
+    _, _, delay, pulse, after = SEGMENTS[index]
+    t_on = starts[index] + RAMP + delay
+    return t_on, t_on + pulse, t_on + pulse + after
 
 
 def drive_segments():
     """Closed and open segment of each drive, in the order of DRIVES_DBM."""
     pairs = []
     for drive in DRIVES_DBM:
-        closed = [i for i, (level, _, pulse) in enumerate(SEGMENTS) if level == drive and pulse and i < OPENS]
-        opened = [i for i, (level, _, pulse) in enumerate(SEGMENTS) if level == drive and pulse and i >= OPENS]
+        pulsed = [i for i, segment in enumerate(SEGMENTS) if segment[0] == drive and segment[2] is not None]
+        closed = [i for i in pulsed if i < OPENS]
+        opened = [i for i in pulsed if i >= OPENS]
         if len(closed) != 1 or len(opened) != 1:
             raise MeasurementError(f"drive {drive} dBm needs one closed and one open pulse")
         pairs.append((drive, closed[0], opened[0]))
@@ -68,9 +74,11 @@ def drive_segments():
 
 
 def check_segments():
-    for index, (_, hold, pulse) in enumerate(SEGMENTS):
-        if pulse is not None and pulse + PULSE + AFTER > hold + 1e-15:
-            raise MeasurementError(f"segment {index}: the pulse and the time after it overrun the hold")
+    for index, segment in enumerate(SEGMENTS):
+        if len(segment) not in (3, 5) or (len(segment) == 3) != (segment[2] is None):
+            raise MeasurementError(f"segment {index} needs a level and a hold, and for a pulse its three times")
+        if segment[2] is not None and sum(segment[2:]) > segment[1] + 1e-15:
+            raise MeasurementError(f"segment {index}: the pulse and the wait after it overrun the hold")
     if SEGMENTS[STEP_UP][2] is not None or LEVELS[STEP_UP] <= LEVELS[STEP_UP - 1]:
         raise MeasurementError("the step up must rise into a segment without a pulse")
     if LEVELS[STEP_DOWN] >= LEVELS[STEP_UP] or SEGMENTS[STEP_DOWN][2] is None:
@@ -82,8 +90,8 @@ def check_segments():
 
 def injection_pwl(starts):
     points = ["0 0"]
-    for index, (_, _, pulse) in enumerate(SEGMENTS):
-        if pulse is None:
+    for index, segment in enumerate(SEGMENTS):
+        if segment[2] is None:
             continue
         t_on, t_off, _ = pulse_times(starts, index)
         points += [f"{t_on:.6e} 0", f"{t_on + 10e-12:.6e} {INJECTED:.4g}",

@@ -55,7 +55,8 @@ def whole_period_mean(t, v, t_end, periods, period, points_per_period=64):
 def pulse_step(t, v, t_on, t_off, t_end, periods, period):
     """Response of v to a pulse from t_on to t_off, from whole-period means ending at the three times.
 
-    The mean of the windows ending at t_on and t_end is the baseline, so a linear drift cancels.
+    The baseline is the straight line through the windows ending at t_on and t_end, taken at
+    t_off, so a linear drift cancels whether or not the pulse and the time after it are equal.
     """
     if not t_on < t_off < t_end:
         raise MeasurementError("pulse times are not in order on, off, end")
@@ -63,7 +64,7 @@ def pulse_step(t, v, t_on, t_off, t_end, periods, period):
     if t_off - t_on < width or t_end - t_off < width:
         raise MeasurementError("the pulse or the time after it is shorter than the averaging window")
     before, during, after = (whole_period_mean(t, v, end, periods, period) for end in (t_on, t_off, t_end))
-    return during - (before + after) / 2
+    return during - (before + (after - before) * (t_off - t_on) / (t_end - t_on))
 
 
 def step_settling(t, v, t_step, t_end, period, lead=0.2e-9):

@@ -214,6 +214,15 @@ def test_pulse_step_on_a_drifting_node(sign):
     assert step == pytest.approx(sign * 5e-3, abs=1e-4)
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_pulse_step_longer_pulse_than_wait_after(sign):
+    t = uneven_time(3e-9, points=40000)
+    pulse = sign * 5e-3 * ((t > 0.6e-9) & (t <= 1.8e-9))
+    v = 0.1 + 4e-3 * t / 1e-9 + pulse + 0.05 * np.sin(2 * np.pi * F0 * t)
+    step = pulse_step(t, v, 0.6e-9, 1.8e-9, 2.6e-9, 12, 1 / F0)
+    assert step == pytest.approx(sign * 5e-3, abs=1e-4)
+
+
 def test_pulse_step_bad_times_fail():
     t = uneven_time(3e-9, points=40000)
     v = np.zeros_like(t)
