@@ -116,3 +116,48 @@ Self-heating of the reference and the detector's coupling network are therefore 
 slow step down. A smaller centre-tap capacitor helps both steps, but the overshoot from the base
 current remains. A source for vb_out with a lower impedance than the diode-connected reference, or
 a base-current path that does not pass through the reference, is what the step down needs.
+
+Envelope samples at fast_cold
+-----------------------------
+
+At fast_cold -20 dBm of drive already brings the output within 1.5 dB of saturation, and the step
+from -20 dBm to -8 dBm moved the period-averaged vb_out by only 3 mV to 10 mV in the
+envelope_samples deck (41 mV in the envelope bench with its PWL carrier). After the step down,
+vb_out crept on by about 7 mV over 3 ns as the devices warmed, which is more than the 10% band, so 7
+of 20 samples gave no settling figure. The bench now steps from -36 dBm, where the loop is near
+idle, up to -20 dBm and down to -24 dBm. These steps move vb_out by about 110 mV and 34 mV.
+
+The earlier drives of -18, -15 and -12 dBm lay in saturation, where the loop gain read negative.
+At nominal fast_cold the loop gain peaks between -24 and -22 dBm of drive (0.35 and 0.30 in the
+bench's deck, 0.37 and 0.26 with 1.5 ns pulses), and falls to 0.25 at -26 dBm and to about 0.1 at
+-21 dBm. At -36 dBm it reads -0.09, because the closed-loop step is about 8% smaller than the open one
+even where the detector hardly conducts.
+
+Three settings of the deck were checked against longer or finer runs at nominal fast_cold:
+
+- A 1 ps step lost 0.8 dB of gain against 0.5 ps and read the loop gain at -24 dBm 0.07 low.
+  A 0.25 ps step moved the output by under 0.1 dB and the loop gain by up to 0.04 (at -22 dBm),
+  at 1.7 times the CPU time, so the bench runs at 0.5 ps.
+- With the loop closed the reference emitters keep rising for about 1 ns after the pulse starts
+  and decay as slowly after it ends. Open, they settle within 0.6 ns. A 0.6 ns pulse read the loop
+  gain at -24 dBm as 0.28 against 0.37 with 1.5 ns, so the closed-loop pulses last 1.2 ns with
+  0.8 ns after them (0.35).
+- The figure depends on how the drive reached its level. In sample 12 the loop gain at -22 dBm was
+  0.45 after a step up from -24 dBm and 0.40 after a step down from -20 dBm.
+
+.. table:: envelope_samples bench, 20 mismatch samples at fast_cold, schematic
+
+   ================================= ========== ==========
+   figure                            least      largest
+   ================================= ========== ==========
+   largest loop gain of three drives 0.28       0.45
+   settling on the step up           0.49 ns    0.75 ns
+   settling on the step down         0.37 ns    0.56 ns
+   output at -24 dBm of drive        4.1 dBm    7.9 dBm
+   ================================= ========== ==========
+
+The step up is the slower one in every sample, and 19 samples exceed the 0.5 ns of the project's
+row (0.60 ns at nominal fast_cold). The slowest samples are those of highest loop gain and lowest
+gain, whose loop gain peaks at -22 dBm or above, at the top drive. A run of sample 12 with drives of
+-21 and -20 dBm gave 0.41 and 0.28, so the three drives still found its peak within the spread of
+the method.
