@@ -214,6 +214,15 @@ def test_pulse_step_on_a_drifting_node(sign):
     assert step == pytest.approx(sign * 5e-3, abs=1e-4)
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_pulse_step_longer_pulse_than_wait_after(sign):
+    t = uneven_time(3e-9, points=40000)
+    pulse = sign * 5e-3 * ((t > 0.6e-9) & (t <= 1.8e-9))
+    v = 0.1 + 4e-3 * t / 1e-9 + pulse + 0.05 * np.sin(2 * np.pi * F0 * t)
+    step = pulse_step(t, v, 0.6e-9, 1.8e-9, 2.6e-9, 12, 1 / F0)
+    assert step == pytest.approx(sign * 5e-3, abs=1e-4)
+
+
 def test_pulse_step_bad_times_fail():
     t = uneven_time(3e-9, points=40000)
     v = np.zeros_like(t)
@@ -233,6 +242,20 @@ def test_step_settling_of_a_carrier_riding_node(direction, tau):
     v = level + 0.2 * np.sin(2 * np.pi * F0 * t)
     settle = step_settling(t, v, 1e-9, 3.9e-9, 1 / F0)
     assert settle == pytest.approx(tau * np.log(10), abs=0.15 / F0)
+
+
+@pytest.mark.parametrize("direction", [1, -1])
+def test_step_settling_slow_step_in_a_long_window(direction):
+    t = uneven_time(4e-9, points=80000)
+    tau = 0.5e-9
+    level = np.where(t < 1e-9, 0.9, 0.9 + direction * 0.06 * (1 - np.exp(-(t - 1e-9) / tau)))
+    v = level + 0.2 * np.sin(2 * np.pi * F0 * t)
+    settle = step_settling(t, v, 1e-9, 3.9e-9, 1 / F0)
+    # the tail mean of a window of 5.8 tau still lies 1.2% short of the final value
+    assert settle == pytest.approx(tau * np.log(10), rel=0.06)
+    assert settle > 1e-9
+    with pytest.raises(MeasurementError, match="spans"):
+        step_settling(t, v, 1e-9, 1.6e-9, 1 / F0)
 
 
 def test_step_settling_unsettled_or_garbled_fails():
