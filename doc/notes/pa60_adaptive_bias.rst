@@ -65,6 +65,23 @@ drive it moved by about 1 mV, against 10 mV with the divided detector. The 10% b
 below the residual ripple of the period-averaged node, and the envelope bench reports the step as
 unsettled. At tt the same check failed on the step up, where the 48 GHz tone rides on vb_out.
 
+Slow step down after saturation
+-------------------------------
+
+With the detector biased near conduction (output compression notes) the envelope bench at tt gave
+a loop gain of 0.37, a step up settling in 0.53 ns and a step down in 0.80 ns. The period-averaged
+vb_out on the step down from -8 dBm to -20 dBm of drive first jumps 14 mV above its earlier level,
+because the output pair's rectified base current, drawn from the reference through vb_out in
+saturation, stops at once. It then falls to its final value with a time constant near 0.3 ns, set
+by the reference npn's small-signal resistance (about 135 ohm with its scaled ballast) and the
+capacitance on ib_output and vb_out, stretched by the loop's 1/(1 - T). The 10% band of a 23 mV
+step is 2.3 mV, so the overshoot alone costs most of the 0.5 ns.
+
+Three changes were tried on a copy of the tt envelope deck, each alone:
+
+.. table:: Settling trials, envelope bench deck at tt, schematic
+
+   ==================================================== =========== ============
    change                                               step up     step down
    ==================================================== =========== ============
    none                                                 0.53 ns     0.80 ns
@@ -77,7 +94,7 @@ Self-heating of the reference and the detector's coupling network are therefore 
 slow step down. A smaller centre-tap capacitor helps both steps, but the overshoot from the base
 current remains. A source for vb_out with a lower impedance than the diode-connected reference, or
 a base-current path that does not pass through the reference, is what the step down needs.
-=======
+
 Loop opened and closed within one transient
 -------------------------------------------
 
@@ -99,21 +116,3 @@ at 132 mV, 128 mV and 109 mV with a smooth carrier from a B source at 1 ps, 0.5 
 output power stayed between 10.4 and 10.7 dBm. At -20 dBm the same choices moved the injected step
 by under 1%. The settling on the step up to -8 dBm is therefore uncertain (0.15 ns in the envelope
 bench, 0.60 ns in envelope_samples at fast_cold). The drives between were not checked this way.
-
-Slow step down after saturation
--------------------------------
-
-With the detector biased near conduction (output compression notes) the envelope bench at tt gave
-a loop gain of 0.37, a step up settling in 0.53 ns and a step down in 0.80 ns. The period-averaged
-vb_out on the step down from -8 dBm to -20 dBm of drive first jumps 14 mV above its earlier level,
-because the output pair's rectified base current, drawn from the reference through vb_out in
-saturation, stops at once. It then falls to its final value with a time constant near 0.3 ns, set
-by the reference npn's small-signal resistance (about 135 ohm with its scaled ballast) and the
-capacitance on ib_output and vb_out, stretched by the loop's 1/(1 - T). The 10% band of a 23 mV
-step is 2.3 mV, so the overshoot alone costs most of the 0.5 ns.
-
-Three changes were tried on a copy of the tt envelope deck, each alone:
-
-.. table:: Settling trials, envelope bench deck at tt, schematic
-
-   ==================================================== =========== =====
