@@ -236,3 +236,90 @@ following 1 dB points with the loop closed and open, each trimmed in its own mod
    =========== ============== ============ ============
 
 The tt row is from the CI run. The loop adds less than the plan's 3 dB at both slow corners.
+
+Detector strength against the corner
+------------------------------------
+
+The rows below come from a scratch staircase of the amplifier at each corner (one transient, the
+first level held 0.7 ns and every other level 1 ns, gain from the last 24 periods of a level),
+with the code that the trim search gives the unchanged cells (16 at tt, 25 at both slow corners, 7
+at fast_cold). Each drop is read at the level nearest 6 dBm of output, so it is an estimate of the
+drive bench's figure. A negative drop is gain above the small-signal gain.
+
+The collector swing at a given output power is nearly the same at every corner, because the load is.
+The swing that the output pair needs on its bases to deliver it is not. Near 6 dBm of output the
+differential base swing is 0.11 V at fast_cold, 0.21 V at tt, 0.28 V at slow_cold and 0.36 V at
+slow_hot, since the slow transistors have less gain at 60 GHz. The driver also loses 0.7 dB of gain
+at fast_cold and about 1 dB at the other corners by that level. A detector on the collectors
+therefore lifts the current by an amount set by the output power, while the pair needs a lift set by
+its base swing, which is 2.5 times larger at slow_cold than at fast_cold.
+
+The present detector makes this worse. With its collectors held at a fixed voltage (loop open), it
+delivers 522 uA at 4.4 dBm of output at fast_cold, 315 uA at 4.5 dBm at slow_cold and 221 uA at
+4.9 dBm at slow_hot, because its dead zone (a few thermal voltages at 2 uA of idle current) is a
+larger share of the base swing at the slow and hot corners and its rppd degeneration is 22% larger
+at the slow resistor corner. The short-channel mirror then loses more at 1.14 V. Its output device
+sits at about 0.22 V against the 0.5 V to 0.66 V of its diode, and the ratio of the two currents
+is 0.70 to 0.76 at slow_cold, 0.81 to 0.90 at tt and 0.93 to 0.95 at fast_cold. For the same output
+power the reference thus receives about 1.9 times more detector current at fast_cold than at
+slow_cold. The detector's own saturation is not a cause: holding its collectors at 0.52 V instead of
+1.0 V at slow_cold changed its current by 2%.
+
+.. table:: Detector trials on the staircase, schematic
+
+   ================================================= ========= =============== ==============
+   change                                            corner    output (dBm)    drop (dB)
+   ================================================= ========= =============== ==============
+   none                                              tt        6.83            0.47
+   none                                              slow_cold 6.38            2.67
+   none                                              slow_hot  6.12            2.69
+   none                                              fast_cold 5.81            -1.68
+   mirror output x2 (MPM2 and the bleed sinks)       slow_cold 6.38            0.61
+   mirror output x2                                  tt        6.03            -1.59
+   mirror output x0.5                                fast_cold 5.33            0.65
+   mirror output x0.5                                fast_cold 7.05            0.94
+   bias string current x2 (XRDET 111 um)             slow_cold 6.60            2.53
+   mirror devices twice as wide                      slow_cold 6.46            2.61
+   mirror devices twice as wide                      fast_cold 5.95            -1.78
+   cascoded diode, shift PMOS 4 um, mirror 0.9,      slow_cold 6.74            0.38
+   bias string current x3
+   same                                              fast_cold 7.70            -3.66
+   cascoded diode, shift PMOS 1 um, mirror 0.7,      slow_cold 6.43            2.60
+   bias string current x2
+   same                                              fast_cold 5.11            -1.24
+   same with mirror 0.8                              slow_hot  6.25            2.56
+   same with mirror 0.8                              fast_cold 5.88            -1.83
+   ================================================= ========= =============== ==============
+
+The cascoded diode puts a PMOS (60 um, 0.15 um) between the mirror diode's drain and the detector
+collectors, with its gate one PMOS source-gate voltage below ib_output (a small PMOS diode from
+ib_output into the first bleed sink), so that the diode's drain sits near ib_output and both mirror
+devices see the same drain voltage. With the 4 um shift device the diode entered triode first at
+high current, the mirror ratio rose above 1 and the lift grew steeply at every corner. The 1 um device
+keeps the ratio near its nominal value, but the slow corners then gained nothing at equal fast_cold
+strength.
+
+Raising the detector's bias current shrinks its dead zone. On the loop-open readout four times the
+bias string current raised the detector current by 51% at slow_hot and by 18% at fast_cold, while
+halving the degeneration raised it by 76% and 85%. Biasing the detector from a copy of the trimmed
+current instead of from vcc would make its idle current the same at every corner, but at slow_cold
+twice the bias current moved the drop by only 0.14 dB, so this change alone does not close the gap.
+
+From these runs the mirror gain that each corner tolerates, relative to the present cell, is at
+least about 1.75 at slow_cold, between about 0.9 and 1.5 at tt and at most about 0.8 at fast_cold.
+Measured as current delivered into the reference at equal output power, the slow corner needs
+about 1.15 times the lift of fast_cold and now receives about 0.53 times. The changes tried in the
+adaptive cell (matched mirror drain voltages, bias current, degeneration) shift this ratio by at
+most about 1.4, so no sizing of the present detector reaches every corner. The remaining options
+change more than this cell: a detector whose gain follows the output pair's gain, for example one
+coupled to the pair's bases, which would depart from the specification's detector on the
+differential output, and a driver current that does not fall at slow_cold (ib_driver comes from
+the delta-Vbe cell alone).
+
+Two of these trials were run on the real benches with the cells otherwise unchanged (schematic,
+outside CI). The mirror output x2 gave on the compress bench at slow_cold 6.64 dBm from below and
+6.90 dBm from above, so the 1 dB point is met there but the two sweeps differ by 0.26 dB, more than
+the 0.1 dB allowed, which shows the loop close to bistable even at the corner of lowest loop gain.
+The mirror output x0.5 gave on the drive bench at fast_cold a gain 0.88 dB below the small-signal
+gain at 6.0 dBm, an AM-PM of -1.2 degrees and a PAE of 11.2%. The two ends of the range thus
+need mirror gains four times apart, which no single sizing gives.
