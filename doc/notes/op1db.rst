@@ -321,5 +321,8 @@ outside CI). The mirror output x2 gave on the compress bench at slow_cold 6.64 d
 6.90 dBm from above, so the 1 dB point is met there but the two sweeps differ by 0.26 dB, more than
 the 0.1 dB allowed, which shows the loop close to bistable even at the corner of lowest loop gain.
 The mirror output x0.5 gave on the drive bench at fast_cold a gain 0.88 dB below the small-signal
-gain at 6.0 dBm, an AM-PM of -1.2 degrees and a PAE of 11.2%. The two ends of the range thus
-need mirror gains four times apart, which no single sizing gives.
+gain at 6.0 dBm, an AM-PM of -1.2 degrees and a PAE of 11.2%. A mirror output of 0.75 (MPM2 45 um, MBC4 left out) gave
+-0.50 dB at fast_cold on the drive bench (gain above the small-signal gain, PAE 10.8%) but only
+4.90 dBm from below and 5.30 dBm from above at tt on the compress bench, so tt tolerates less
+weakening than the staircase suggested. The ends of the range thus need mirror gains more than
+twice apart, while tt sits near the present value, and no single sizing gives all three.
