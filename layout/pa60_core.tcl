@@ -112,6 +112,10 @@ set port_edges {pa_in_p left pa_in_n right pa_out_p left pa_out_n right
     drv_in_p left drv_in_n right drv_out_p left drv_out_n right}
 set crossings {pa_out_p left pa_out_n right drv_out_p left drv_out_n right}
 
+# inner nets that the testbenches probe, labelled on their track under their schematic names,
+# because the PCell's own emitter text would name them otherwise
+set probes {a_er1 xadaptive_er1 a_er2 xadaptive_er2 o_ep1 xoutput_ep1 o_en1 xoutput_en1}
+
 source npn_cells.tcl
 drc off
 snap internal
@@ -403,7 +407,7 @@ proc item {cell name args} {
 # placement, channel tracks and spines, all from the tables above
 proc build {top ports} {
     global rows cell_box cell_keep cell_pins device_gap track_pitch track_width spine_pitch spine_width
-    global channel_margin stub_width channel_tracks spine_slots spine_at crossings port_edges
+    global channel_margin stub_width channel_tracks spine_slots spine_at crossings port_edges probes
     load $top -silent
     set count [llength $rows]
 
@@ -559,6 +563,12 @@ proc build {top ports} {
                     box values [q [expr {$hi - 0.2}]]um [q [expr {$ty - 0.1}]]um [q [expr {$hi - 0.1}]]um [q [expr {$ty + 0.1}]]um
                 }
                 label $net c metal3
+            }
+            if {[dict exists $probes $net] && ![info exists labelled($net)]} {
+                set labelled($net) 1
+                set middle [expr {($lo + $hi) / 2.0}]
+                box values [q [expr {$middle - 0.05}]]um [q [expr {$ty - 0.1}]]um [q [expr {$middle + 0.05}]]um [q [expr {$ty + 0.1}]]um
+                label [dict get $probes $net] c metal3
             }
         }
         set base [expr {$y + $height + $channel_margin}]
