@@ -25,7 +25,8 @@ INJECTED = 40e-6
 LEVELS_DBM = [-20, -8, -20, -15, -11]
 STEP_NAMES = {1: "up", 2: "down"}
 
-EMITTERS = ("xdut.xcore.xadaptive.er1", "xdut.xcore.xadaptive.er2")
+# reference npn emitters, named by their labels in the drawn core
+EMITTERS = ("xdut.xcore.xadaptive_er1", "xdut.xcore.xadaptive_er2")
 COLUMNS = ["src", "rf_out", "vb_out", "emitter1", "emitter2", "iq"]
 
 

@@ -21,7 +21,8 @@ LOAD_OHMS = 50.0
 # differential nets read by the benches
 DRIVER_COLLECTORS = ("xdut.drv_out_p", "xdut.drv_out_n")
 OUTPUT_COLLECTORS = ("xdut.pa_out_p", "xdut.pa_out_n")
-OUTPUT_EMITTERS = ("xdut.xcore.xoutput.ep1", "xdut.xcore.xoutput.en1")
+# emitters of the first output unit on each side, named by their labels in the drawn core
+OUTPUT_EMITTERS = ("xdut.xcore.xoutput_ep1", "xdut.xcore.xoutput_en1")
 
 
 class Corner:

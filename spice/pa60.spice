@@ -1,6 +1,4 @@
-* pa60: coils, feeds, interconnect, drawn core and trim comparator
-
-.include pa60_core.spice
+* pa60: coils, feeds, interconnect and decoupling around the drawn core and the trim comparator
 
 * coils resonate the device and wiring capacitance at 60 ghz
 .param f_coil=60e9 q_coil=15 w_coil={2*3.14159265359*f_coil}

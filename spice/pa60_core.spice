@@ -11,11 +11,4 @@ xoutput pa_in_p pa_in_n pa_out_p pa_out_n vss pa60_output
 xadaptive pa_out_p pa_out_n ib_output vb_out adaptive_en vcc vss pa60_adaptive_bias
 xdac code0 code1 code2 code3 code4 ib_output ib_driver vcc vss pa60_bias_dac
 
-* estimated wire loads until the core is drawn
-xw_sense_p pa_out_p vss cparasitic c=8f
-xw_sense_n pa_out_n vss cparasitic c=8f
-xw_vb_out vb_out vss cparasitic c=10f
-xw_ib_output ib_output vss cparasitic c=15f
-xw_ib_driver ib_driver vss cparasitic c=15f
-
 .ends pa60_core
