@@ -50,11 +50,31 @@ The amplifier's figures come from the CI run of this landing (`.ci/run` on a cle
 
 The trim search ended on codes 11 to 19 at tt, 19 to 28 at slow_cold and 3 to 11 at fast_cold over the 20 samples. The system bench's analysis time was 56 s at tt, 56 s at slow_cold, 59 s at slow_hot and 62 s at fast_cold.
 
-The drawn core `pa60_core` (driver, output pair, adaptive bias and DAC with their wiring) is drawn by one Magic script and has its own configuration, `signoff/pa60_core.toml`. Its figures come from the extracted layout (capacitance only): zero DRC errors, an LVS match, and core_gain of 23.92 dB at tt, 21.01 dB at slow_cold, 16.54 dB at slow_hot and 30.55 dB at fast_cold (limit 12 dB), each at the code nearest the 8.0 mA target at 27 C and 1.2 V. The amplifier's configuration does not yet simulate the extracted core (pending). A transient on the extracted core took 2.3 times the CPU time of the same transient on the schematic (drawn core notes).
+The drawn core `pa60_core` (driver, output pair, adaptive bias and DAC with their wiring) is drawn by one Magic script and has its own configuration, `signoff/pa60_core.toml`. Its figures come from the extracted layout (capacitance only): zero DRC errors, an LVS match, and core_gain of 23.92 dB at tt, 21.01 dB at slow_cold, 16.54 dB at slow_hot and 30.55 dB at fast_cold (limit 12 dB), each at the code nearest the 8.0 mA target at 27 C and 1.2 V. The amplifier's configuration does not yet simulate the extracted core (pending).
 
 ![pa60_core layout](doc/pa60_core.png)
 
 The whole CI run (`.ci/run` on a clean clone, both configurations) took 27 min 38 s of wall time on 8 cores (207 CPU minutes), within the 30-minute aim. Its last lines were SIGNOFF OPEN for pa60 and SIGNOFF PASS for pa60_core.
+
+## Run time
+
+The extracted core costs each bench about twice the CPU time of the schematic. The figures below are from one run of each bench at tt, one thread per ngspice run, on the schematic with its estimated wire loads and on the extracted core (drawn core notes, amplifier on the extracted core). Each run on the extracted core includes about 3 s of extraction.
+
+| bench | schematic | extracted | slowdown |
+|---|---|---|---|
+| compress | 268 s | 459 s | 1.7 |
+| drive | 149 s | 456 s | 3.1 (three secant steps against two) |
+| adaptive | 463 s | 893 s | 1.9 |
+| ac | 16 s | 39 s | 2.4 |
+| envelope | 455 s | 1060 s | 2.3 |
+| envelope_samples, one sample | 131 s | 302 s | 2.3 |
+| quiet | 364 s | 810 s | 2.2 |
+| system | 47 s | 99 s | 2.1 |
+| trim, one run | 19 s | 43 s | 2.3 |
+| drift | 33 s | 73 s | 2.2 |
+| startup | 7.0 s | 12.7 s | 1.8 |
+| stability | 2.3 s | 4.9 s | 2.1 |
+| dac | | 43 s | new testbench through the core |
 
 ## Use
 
