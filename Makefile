@@ -74,4 +74,10 @@ crossings: all
 	  grep -h "^$$b " build/crossings/$$b.log; \
 	done
 
-.PHONY: all netlists logic layout unit signoff test system trim60 crossings
+# the adaptive bench on two chosen mismatch seeds, such as the samples of lowest and highest loop gain
+ADAPTIVE_SEEDS ?= 1,2
+
+adaptive_seeds: all
+	signoff sim records/pa60_records.toml adaptive --samples 2 -D seeds=$(ADAPTIVE_SEEDS) -j 2 --out build/records/adaptive
+
+.PHONY: all netlists logic layout unit signoff test system trim60 crossings adaptive_seeds

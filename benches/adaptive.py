@@ -1,3 +1,6 @@
+import argparse
+import os
+import re
 import sys
 from pathlib import Path
 
@@ -9,8 +12,28 @@ from pa60meas.errors import MeasurementError  # noqa: E402
 from trim_search import search_details  # noqa: E402
 
 
+def use_listed_seed(corner, seeds):
+    """Give sample k of the run the k-th listed mismatch seed, so chosen samples of another bench repeat."""
+    try:
+        index = int(os.environ["SIGNOFF_SEED"]) % 10000
+    except (KeyError, ValueError):
+        raise MeasurementError("--seeds needs a mismatch run (signoff sim --samples)") from None
+    if not 1 <= index <= len(seeds):
+        raise MeasurementError(f"sample {index} has no listed seed among {seeds}")
+    header, count = re.subn(r"^\.option seed=\d+", f".option seed={seeds[index - 1]}", corner.header, flags=re.M)
+    if count != 1:
+        raise MeasurementError("the corner header has no single seed line")
+    corner.header = header
+    print(f"mismatch seed {seeds[index - 1]}")
+
+
 def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--seeds", type=lambda text: [int(word) for word in text.split(",")])
+    arguments = parser.parse_args()
     corner = Corner()
+    if arguments.seeds:
+        use_listed_seed(corner, arguments.seeds)
 
     # each mode trimmed on its own, so both start from the same quiescent current
     closed = search_details(corner, "trim_closed", adaptive=True)
