@@ -348,3 +348,56 @@ testbench on the schematic (``signoff sim signoff/pa60.toml compress``) gave:
 The slow corners gained about 2 dB and still miss 6 dBm. At fast_cold the driver's own gain has
 fallen 4.6 dB at the amplifier's 1 dB point, so there the driver, not the output pair, sets the
 figure.
+
+On the extracted core
+---------------------
+
+With every bench on the extracted core, the compress bench at tt gave an OP1dB of -0.95 dBm with
+the 4.5 um neutralization and 1.10 dBm with 4.1 um, against 7.66 dBm on the schematic. The
+loop-open 1 dB point hardly moved (-0.99 dBm on the schematic, -1.35 dBm extracted), so the loss is
+in the adaptive loop. The envelope bench read a loop gain of 0.057 at tt, against 0.27 on the
+schematic.
+
+A staircase of 60 GHz levels at tt (one transient, 1.2 ns a level, reltol 1e-3, code 16), run on the
+two netlists that the compress bench simulated, shows where the lift goes:
+
+.. table:: Staircase at tt, 4.1 um neutralization
+
+   ================================== ================ ================
+   figure at -16 dBm of drive         schematic        extracted
+   ================================== ================ ================
+   output power                       5.1 dBm          3.5 dBm
+   collector swing, fundamental       566 mV           482 mV
+   detector base swing, fundamental   383 mV           181 mV
+   mirror gate, shift from idle       -98 mV           -13 mV
+   vb_out, rise from idle             45 mV            3 mV
+   output pair current                15.8 mA          11.6 mA
+   ================================== ================ ================
+
+The extracted detector base nets (xadaptive_bp, xadaptive_bn) carry 28 fF of routing capacitance,
+18 fF of it to vss, against the 24 fF coupling capacitor. The coupled swing is therefore halved,
+and through the detector's dead zone the rectified current falls far more than that. The extracted
+collectors and bases also carry 10 fF to 16 fF more than the schematic's estimates, so the ac
+response of the amplifier peaks at 54.5 GHz instead of 59 GHz.
+
+.. table:: Attempts on the extracted core, compress bench at tt
+
+   ========================================================== ==============
+   change (each on the 4.1 um neutralization)                 OP1dB (dBm)
+   ========================================================== ==============
+   none                                                       1.10
+   coupling capacitors 6 um (54 fF)                           0.44
+   coupling capacitors 7.5 um (84 fF)                         0.05
+   coupling 6 um, detector degeneration 455 ohm               0.98
+   coupling 7.5 um, output balun primary 138 pH               0.45
+   coils retuned (input 0.9, interstage 0.8, output 0.85)     1.15
+   coupling 6 um with the same retuned coils                  1.13
+   ========================================================== ==============
+
+A larger coupling capacitor restores the division (base swing 275 mV against 411 mV on the
+collectors with 7.5 um), but it loads the collectors, so the gain at -40 dBm fell from 21.3 dB
+to 19.7 dB and the collector swing fell with it. The retuned coils moved the response's peak back
+to about 59 GHz without moving the 1 dB point. None of these changes was taken. The next change is
+in the layout: the coupling capacitors placed beside the detector, so that the long line runs on
+the collector side, where the output balun absorbs its capacitance, and the coils retuned to the
+extracted capacitance.
