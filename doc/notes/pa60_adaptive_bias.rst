@@ -162,17 +162,95 @@ gain, whose loop gain peaks at -22 dBm or above, at the top drive. A run of samp
 -21 and -20 dBm gave 0.41 and 0.28, so the three drives still found its peak within the spread of
 the method.
 
-Mirror ratio at low supply
---------------------------
+Time constant of vb_out
+-----------------------
 
-The detector mirror's output device (MPM2) sits between vcc and ib_output, about 0.22 V at 1.14 V
-and -20 C, while its diode (MPM1) sits at its own source-gate voltage of 0.5 V to 0.66 V. With
-0.15 um channels the output then carries only 0.70 to 0.76 of the diode current at slow_cold,
-against 0.93 to 0.95 at fast_cold, so the loop is weakest where the output pair needs it most.
-Doubling both widths did not help, since the loss is channel-length modulation, not triode. A PMOS
-cascode between the diode's drain and the detector collectors, with its gate one source-gate voltage
-below ib_output, holds the diode's drain near ib_output. The first shift device (4 um by 0.15 um at
-20 uA) put the diode into triode before the output at high current, so the ratio rose above 1 and
-fast_cold expanded by 3.7 dB at 7.7 dBm of output. A 1 um shift device keeps the ratio near its
-nominal value. The change was not taken into the cell, because the corner spread of the detector's
-lift is larger than the mirror's share of it (output compression notes).
+The reference npn drives vb_out through RF, so the envelope response of vb_out is set by the
+reference's small-signal resistance and the capacitance on ib_output and vb_out. A small-signal
+current into ib_output at tt with no drive saw 150 ohm from 0.1 to 1 GHz (165 ohm below 30 MHz)
+and one dominant pole near 1.0 GHz, a time constant of 0.15 ns. The resistance is the emitter
+resistance of the two reference devices (about 52 ohm at 500 uA) in series with their ballast
+(100 ohm). The ballast sets the ratio to the output arrays, so it cannot be cut. The capacitance
+at 1 GHz was 1.03 pF, made up as in the table.
+
+.. table:: Capacitance on ib_output and vb_out at 1 GHz, tt, no drive, schematic
+
+   ================================================================== ========
+   source                                                             C
+   ================================================================== ========
+   bias DAC output mirror XMPO1 to XMPO4, gate overlap and drain      340 fF
+   interstage centre-tap decoupling xdec_is_sct (12 by 12 um)         216 fF
+   trim comparator's vb_out pin, pass switch MPASS and sampler gates  185 fF
+   output pair bases through the feed, and the wire loads             220 fF
+   detector mirror output MPM2, bleed sinks and the reference itself  60 fF
+   ================================================================== ========
+
+A 40 uA step into ib_output at idle took 0.42 ns to settle within 10% before any loop gain. The
+DAC mirror's gate node adds a 3% tail of a few nanoseconds through the overlap capacitance of
+XMPO1 to XMPO4, so the same step judged over 11 ns took 0.49 ns. The detector mirror node g had
+460 ohm and about 160 fF at idle, a pole near 2.1 GHz (75 ps), and a current gain of 0.87. The loop
+then stretches the main pole by 1/(1 - T).
+
+The steps of the envelope bench are large, and a second current acts on vb_out. On the step down
+from -8 dBm to -20 dBm at tt, the output pair's base current through the feed fell from 223 uA to
+-59 uA within 0.15 ns and came back to 13 uA by 0.8 ns, faster than the detector mirror's output
+fell. vb_out first rose by 13.5 mV, a third of the step, and then fell with a time constant near
+0.19 ns. On the step up the detector bases sagged by 15 mV (vdet by 7 mV) and recovered over
+several nanoseconds, which leaves a slow tail in the detector current.
+
+The trials below ran on copies of the decks that the benches wrote: the tt envelope deck with the
+loop closed up to the end of the step down, and the envelope_samples deck at nominal fast_cold up
+to the end of the step down. Both read the settling exactly as the benches do, and each change
+was added to the removal of xdec_is_sct unless the row says otherwise.
+
+.. table:: Settling trials (up and down), schematic
+
+   ============================================================= ============= =============
+   change                                                        tt            fast_cold
+   ============================================================= ============= =============
+   none (full benches)                                           0.41, 0.60 ns 0.56, 0.41 ns
+   xdec_is_sct cut to 8 by 8 um, alone                           0.43, 0.59 ns
+   xdec_is_sct removed, alone                                    0.33, 0.54 ns 0.49, 0.34 ns
+   bleed raised 1.5 times (RBB 45 um)                            0.32, 0.53 ns
+   RF 10 ohm (rppd 25 by 0.7 um)                                 0.32, 0.52 ns 0.47, 0.33 ns
+   RF 4.2 ohm (rppd 60 by 0.7 um)                                0.31, 0.51 ns 0.47, 0.32 ns
+   RF 4.2 ohm and detector bias feeds 2 kohm (RBP, RBN 3.9 um)   0.37, 0.54 ns 0.47, 0.35 ns
+   RF 4.2 ohm and detector mirror halved (MPM1, MPM2 30 um)      0.31, 0.46 ns 0.48, 0.31 ns
+   RF 4.2 ohm and bleed doubled (RBB 34 um)                      0.30, 0.495   0.45, 0.33 ns
+   DAC gate node held by an ideal 20 pF (probe only)             0.33, 0.55 ns
+   trim comparator left out (probe only)                         0.27, 0.44 ns
+   ============================================================= ============= =============
+
+The copy of the tt deck read the kept change (RF 4.2 ohm) at 0.508 ns on the step down, where the
+full bench read 0.509 ns. The halved mirror shrank the step on vb_out by 14% at tt and 8% at
+fast_cold, so part of its gain is a lower loop gain. The doubled bleed costs 0.22 mA of supply.
+Neither was kept, and the detector's bias feed stays at 10 kohm.
+
+The best change removes the interstage centre-tap decoupling and cuts RF from 25 ohm to 4.2 ohm
+(rppd 60 by 0.7 um). The reference node's capacitance then holds vb_out at RF through the feed, and
+the ripple at 120 GHz on vb_out at -8 dBm of drive fell from 11.7 mV to 4.7 mV in the envelope
+bench at tt. The change has not been taken into the cells, because it was run on the schematic
+only, and the drawn core must follow the wider RF (the layout script's feedback constant) before
+the extracted core can be judged with it.
+
+.. table:: Benches before and after the change, schematic
+
+   ===================================================== =============== ===============
+   figure                                                before          after
+   ===================================================== =============== ===============
+   envelope at tt, settling up and down                  0.407, 0.601 ns 0.308, 0.509 ns
+   envelope at tt, loop gain                             0.22            0.22
+   envelope_samples at nominal fast_cold, settling       0.556, 0.407 ns 0.470, 0.323 ns
+   envelope_samples at nominal fast_cold, loop gain      0.20            0.23
+   stability at fast_cold, common-mode K and mu          3.05, 1.135     2.51, 1.136
+   stability at fast_cold, differential K and mu         3.49, 1.070     3.48, 1.070
+   ===================================================== =============== ===============
+
+The quiet bench gave -260 dBm at rf_out and -126 dBV on the worst internal node at tt after the
+change (-259 dBm and -132 dBV at fast_cold), and the common-mode K stayed at 2.50 or more with l_feed from 20 to 45 pH at fast_cold.
+At tt the trim now ends one code lower (15), because vb_out no longer drops across 25 ohm.
+
+With the change the step down at tt still misses the specification's 0.5 ns by about 10 ps, and
+the samples at fast_cold were not run. The remaining capacitance lies outside this cell. Leaving the trim
+comparator's vb_out pin out gave 0.44 ns at tt, so a smaller pass switch or sampler gates on
+vb_out would close the gap. The bias DAC's output mirror is the largest single load.
