@@ -254,3 +254,18 @@ With the change the step down at tt still misses the specification's 0.5 ns by a
 the samples at fast_cold were not run. The remaining capacitance lies outside this cell. Leaving the trim
 comparator's vb_out pin out gave 0.44 ns at tt, so a smaller pass switch or sampler gates on
 vb_out would close the gap. The bias DAC's output mirror is the largest single load.
+
+Mirror ratio at low supply
+--------------------------
+
+The detector mirror's output device (MPM2) sits between vcc and ib_output, about 0.22 V at 1.14 V
+and -20 C, while its diode (MPM1) sits at its own source-gate voltage of 0.5 V to 0.66 V. With
+0.15 um channels the output then carries only 0.70 to 0.76 of the diode current at slow_cold,
+against 0.93 to 0.95 at fast_cold, so the loop is weakest where the output pair needs it most.
+Doubling both widths did not help, since the loss is channel-length modulation, not triode. A PMOS
+cascode between the diode's drain and the detector collectors, with its gate one source-gate voltage
+below ib_output, holds the diode's drain near ib_output. The first shift device (4 um by 0.15 um at
+20 uA) put the diode into triode before the output at high current, so the ratio rose above 1 and
+fast_cold expanded by 3.7 dB at 7.7 dBm of output. A 1 um shift device keeps the ratio near its
+nominal value. The change was not taken into the cell, because the corner spread of the detector's
+lift is larger than the mirror's share of it (output compression notes).
