@@ -263,3 +263,9 @@ The command was ``signoff sim crossings/pa60_crossings.toml stability --corner
 fast_hot,slow_hbt_fast_passives,fast_hbt_slow_passives``. The other benches were not run again
 at the crossings.
 
+The crossings configuration now lists the drawn core with its layout, as the sign-off
+configuration does, so a new ``make crossings`` simulates the extracted core. Every figure on this
+page was made on the schematic. The dac bench has also changed since the table above: it now
+drives the DAC through the drawn core and reads the output pair's current against code, so its
+LSB is given in the output pair's current (146.5 uA at tt on the extracted core) rather than the
+DAC's.
