@@ -206,20 +206,12 @@ def test_settling_time_with_ripple_on_the_tail():
 
 
 @pytest.mark.parametrize("sign", [1, -1])
-def test_pulse_step_on_a_drifting_node(sign):
+@pytest.mark.parametrize("on, off, end", [(1e-9, 2e-9, 3e-9), (0.6e-9, 1.8e-9, 2.6e-9)])
+def test_pulse_step_on_a_drifting_node(sign, on, off, end):
     t = uneven_time(3e-9, points=40000)
-    pulse = sign * 5e-3 * ((t > 1e-9) & (t <= 2e-9))
+    pulse = sign * 5e-3 * ((t > on) & (t <= off))
     v = 0.1 + 4e-3 * t / 1e-9 + pulse + 0.05 * np.sin(2 * np.pi * F0 * t)
-    step = pulse_step(t, v, 1e-9, 2e-9, 3e-9, 12, 1 / F0)
-    assert step == pytest.approx(sign * 5e-3, abs=1e-4)
-
-
-@pytest.mark.parametrize("sign", [1, -1])
-def test_pulse_step_longer_pulse_than_wait_after(sign):
-    t = uneven_time(3e-9, points=40000)
-    pulse = sign * 5e-3 * ((t > 0.6e-9) & (t <= 1.8e-9))
-    v = 0.1 + 4e-3 * t / 1e-9 + pulse + 0.05 * np.sin(2 * np.pi * F0 * t)
-    step = pulse_step(t, v, 0.6e-9, 1.8e-9, 2.6e-9, 12, 1 / F0)
+    step = pulse_step(t, v, on, off, end, 12, 1 / F0)
     assert step == pytest.approx(sign * 5e-3, abs=1e-4)
 
 
