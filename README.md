@@ -18,43 +18,45 @@ rf_in -> [input balun] -> [driver] -> [interstage] -> [output pair] -> [output b
 
 ## Results
 
-The amplifier's figures come from the CI run of this landing (`.ci/run` on a clean clone at commit 0724f4b, `signoff run signoff/pa60.toml` whole) and are simulated on the schematic netlists with estimated wire loads. A run of the same configuration in the working tree before it gave the same figures to the last digit. Rows marked pending are in `signoff/pending` with their reasons. Every RF bench trims at 27 C and 1.2 V first and then measures at the corner.
+Every bench of the amplifier's configuration simulates the drawn core `pa60_core` from its extracted layout (capacitance only), with the trim comparator and the top level's coils as netlists. The figures below come from the CI run of commit 48d2374 (`.ci/run` on a clean clone, `signoff run signoff/pa60.toml` whole), and every one of them is from the extracted core. Rows marked pending are in `signoff/pending` with their reasons. Every RF bench trims at 27 C and 1.2 V first and then measures at the corner.
 
 | row (bench) | limit | tt | slow_cold | slow_hot | fast_cold | status |
 |---|---|---|---|---|---|---|
-| OP1dB, dBm (compress) | ≥ 6 | 7.71 | 0.50 | 0.21 | 9.93 | missed at the slow corners, pending |
-| small-signal gain, dB (ac) | ≥ 12 | 23.58 | 21.37 | 17.12 | 28.30 | met |
-| gain drop at 6 dBm out, dB (drive) | ±1 | 0.44 | 2.68 | 2.75 | -1.54 | missed, pending |
-| AM-PM at 6 dBm out, deg (drive) | ±6 | -3.46 | -0.46 | -0.65 | 2.17 | met |
-| PAE at 6 dBm out, % (drive) | ≥ 10 | 11.5 | 12.8 | 11.2 | 10.3 | met |
-| adaptive OP1dB gain, dB (adaptive) | ≥ 2, tt only | 8.70 | | | | met |
-| peak Vce at 1.26 V, V (drive) | reported | 1.75 | 1.72 | 1.71 | 1.76 | stretch |
-| K, differential (stability) | > 1 | 4.40 | 5.21 | 8.32 | 2.02 | met |
-| mu, differential (stability) | > 1 | 1.069 | 1.065 | 1.070 | 1.058 | met |
-| K, common mode (stability) | > 1 | 7.41 | 12.9 | 13.4 | 3.07 | met |
-| mu, common mode (stability) | > 1 | 1.136 | 1.136 | 1.136 | 1.135 | met |
-| output with no input, dBm (quiet) | ≤ -40 | -260 | -260 | -263 | -260 | met |
-| largest internal tone, dBV (quiet) | ≤ -60 | -126 | -120 | -122 | -132 | met |
-| adaptive loop gain (envelope) | 0 to 0.8 | 0.27 | 0.13 | 0.20 | 0.52 | met |
-| bias settling, ns (envelope) | ≤ 0.5 | 0.75 | 0.60 | 0.70 | 0.73 | missed, pending |
-| loop gain and settling in 20 mismatch samples (envelope_samples, project rows) | ≤ 0.8, ≤ 0.5 ns | | | | 7 of 20 samples unmeasured | pending |
+| OP1dB, dBm (compress) | ≥ 6 | 1.10 | -1.13 | -0.63 | 2.74 | missed, pending |
+| small-signal gain, dB (ac) | ≥ 12 | 21.77 | 18.97 | 15.29 | 27.69 | met |
+| gain drop at 6 dBm out, dB (drive) | ±1 | 2.52 | 3.70 | 3.54 | 1.84 | missed, pending |
+| AM-PM at 6 dBm out, deg (drive) | ±6 | 4.27 | 6.50 | 5.55 | -0.68 | missed at slow_cold, pending |
+| PAE at 6 dBm out, % (drive) | ≥ 10 | 12.0 | 12.6 | 10.7 | 12.1 | met |
+| adaptive OP1dB gain, dB (adaptive) | ≥ 2, tt only | 0.55 | | | | missed, pending |
+| peak Vce at 1.26 V, V (drive) | reported | 1.73 | 1.71 | 1.70 | 1.76 | stretch |
+| K, differential (stability) | > 1 | 7.25 | 9.60 | 12.19 | 2.93 | met |
+| mu, differential (stability) | > 1 | 1.070 | 1.069 | 1.068 | 1.069 | met |
+| K, common mode (stability) | > 1 | 6.79 | 12.07 | 14.76 | 2.72 | met |
+| mu, common mode (stability) | > 1 | 1.136 | 1.136 | 1.136 | 1.136 | met |
+| output with no input, dBm (quiet) | ≤ -40 | -244 | -243 | -243 | -247 | met |
+| largest internal tone, dBV (quiet) | ≤ -60 | -123 | -118 | -120 | -129 | met |
+| adaptive loop gain (envelope) | 0 to 0.8 | not measured | 0.02 | not measured | 0.11 | pending |
+| bias settling, ns (envelope) | ≤ 0.5 | not measured | 0.72 | not measured | 0.42 | missed, pending |
+| loop gain and settling in 20 mismatch samples at fast_cold (envelope_samples, project rows) | ≤ 0.8, ≤ 0.5 ns | loop gain 0.16 to 0.21, settling 0.69 to 0.72 ns | | | | loop gain met, settling missed, pending |
 | start-up delay, µs (startup) | ≤ 1 | 0 | 0 | 0 | 0 | met |
-| trimmed current over 20 samples, % (trim, 27 C, 1.2 V) | ±6 | -3.7 to 4.2 over the three processes | | | | met |
-| untrimmed spread over 20 samples, % (trim) | reported | -16.9 to 27.1 over the three processes | | | | stretch |
-| drift after trim, % from -20 C to 85 C (drift) | reported | -0.98 to 0.42 at every corner | | | | stretch |
-| quiescent power, mW (trim) | ≤ 26, tt only | 22.95 | | | | met |
-| power-up, trim and 60 GHz gain, dB (system) | ≥ 12 | 23.06 | | 16.82 worst | | met |
+| trimmed current over 20 samples, % (trim, 27 C, 1.2 V) | ±6 | -4.4 to 3.5 over the three processes | | | | met |
+| untrimmed spread over 20 samples, % (trim) | reported | -17.9 to 21.6 over the three processes | | | | stretch |
+| drift after trim, % from -20 C to 85 C (drift) | reported | -0.92 to 0.48 at every corner | | | | stretch |
+| quiescent power, mW (trim) | ≤ 26, tt only | 22.87 | | | | met |
+| power-up, trim and 60 GHz gain, dB (system) | ≥ 12 | 20.75 | 18.29 | 15.15 | 25.58 | met |
 | logic testbench failures and checks (logic) | 0, ≥ 32 | 0, 141 | | | | met |
 | unknown outputs after reset (reset) | 0 | 0 | | | | met |
 | model agreement, flow rows | | | | | | not built, pending |
 
-The trim search ended on codes 11 to 19 at tt, 19 to 28 at slow_cold and 3 to 11 at fast_cold over the 20 samples. The system bench's analysis time was 56 s at tt, 56 s at slow_cold, 59 s at slow_hot and 62 s at fast_cold.
+The envelope bench could not measure the settling at tt and slow_hot, because on the extracted core the adaptive loop barely moves vb_out on its drive step, so the node's 10% band is smaller than its residual drift. Those runs stop, and with them the loop-gain figure of the same run. The trim search ended on codes 13 to 19 at tt, 22 to 29 at slow_cold and 5 to 10 at fast_cold over the 20 samples.
 
-The drawn core `pa60_core` (driver, output pair, adaptive bias and DAC with their wiring) is drawn by one Magic script and has its own configuration, `signoff/pa60_core.toml`. Its figures come from the extracted layout (capacitance only): zero DRC errors, an LVS match, and core_gain of 23.92 dB at tt, 21.01 dB at slow_cold, 16.54 dB at slow_hot and 30.55 dB at fast_cold (limit 12 dB), each at the code nearest the 8.0 mA target at 27 C and 1.2 V. The amplifier's configuration does not yet simulate the extracted core (pending).
+The main figure is missed. On the extracted core the detector's base nets carry 28 fF of routing capacitance against their 24 fF coupling capacitors, which halves the detector's drive, so the adaptive loop adds only 0.55 dB to the 1 dB point at tt, against 8.70 dB on the schematic. Seven attempts on the extracted core and the detector trials on the schematic are recorded in the output compression notes. On the schematic with the same cells the compress bench gave 7.66 dBm at tt, 2.56 dBm at slow_cold, 2.16 dBm at slow_hot and 9.39 dBm at fast_cold (outside CI).
+
+The drawn core has its own configuration, `signoff/pa60_core.toml`. Run on the same clean clone after that CI run stopped, it gave SIGNOFF PASS with zero DRC errors, an LVS match, and core_gain of 21.76 dB at tt, 18.91 dB at slow_cold, 15.25 dB at slow_hot and 27.71 dB at fast_cold (limit 12 dB), each at the code nearest the 8.0 mA target at 27 C and 1.2 V. Both planted circuit faults of the amplifier's configuration are caught on the extracted core (neutralization tied to the own collector: differential mu 0.005 to 0.18; the logic deciding two clocks early: 67 failures), and the missing emitter-return via fails the core's LVS.
 
 ![pa60_core layout](doc/pa60_core.png)
 
-The whole CI run (`.ci/run` on a clean clone, both configurations) took 27 min 38 s of wall time on 8 cores (207 CPU minutes), within the 30-minute aim. Its last lines were SIGNOFF OPEN for pa60 and SIGNOFF PASS for pa60_core.
+The whole CI run on a clean clone took 69 min 23 s of wall time on 8 cores (480 CPU minutes), over the 30-minute aim and above the plan's 60-minute ceiling; the extracted core roughly doubles every transient, and envelope_samples alone costs about 100 CPU minutes. That run's verdict for pa60 was SIGNOFF FAIL, because two rows missed on the extracted core (ampm_at_6dbm at slow_cold, and bias_loop_gain unmeasured at tt and slow_hot) were not yet in `signoff/pending`. Both were added after it. Only documents, the pending list and one unit test (merged with its twin, same cases) changed after that run, so its figures stand and the verdict they give with the present list is SIGNOFF OPEN. The whole CI was not run again. The core's configuration, which CI did not reach after that failure, was run on the same clone and gave SIGNOFF PASS.
 
 ## Run time
 
