@@ -114,7 +114,7 @@ design carries, and the test or run that covers it. Results name the run that pr
      - Twenty full envelope samples and extraction push CI past 30 minutes.
      - serious
      - A short one-transient envelope_samples bench, while the full sweep stays at the nominal corners.
-     - The envelope_samples bench is one transient a sample, about 2.7 CPU minutes on the schematic and 5 on the extracted core, against the plan's 1.5. Every transient costs 1.7 to 3.1 times as much on the extracted core (README, run time). The CI run at 48d2374 took 69 min 23 s of wall time on 8 cores (480 CPU minutes), above the 60-minute ceiling; envelope_samples alone took about 100 CPU minutes. A cheaper loop-gain method for the samples is still needed.
+     - The envelope_samples bench is one transient a sample, about 2.7 CPU minutes on the schematic and 5.5 on the extracted core (one sample took 24), against the plan's 1.5. Every transient costs 1.7 to 3.1 times as much on the extracted core (README, run time). The CI run at 48d2374 took 69 min 23 s of wall time on 8 cores (480 CPU minutes), above the 60-minute ceiling; envelope_samples alone took about 140 CPU minutes. A cheaper loop-gain method for the samples is still needed.
    * - S1
      - Detector mismatch with two instances and nominal T = 0.7 gives T = 0.87 at +2 sigma and settling near
        0.8 ns, and no row samples it.
