@@ -84,7 +84,7 @@ design carries, and the test or run that covers it. Results name the run that pr
      - serious
      - Four detector instances a side, two reference instances with scaled ballast, nominal T at most 0.55,
        mismatch rows on the envelope bench.
-     - Four degenerated detector instances a side and two reference instances. The envelope_samples bench was reworked so that every sample gives a figure: drives of -26, -24 and -22 dBm around the nominal peak of the loop gain at fast_cold, steps from -36 dBm up to -20 dBm and down to -24 dBm. On the schematic all 20 samples at fast_cold measured: loop gain 0.28 to 0.45 (met), settling 0.49 to 0.75 ns (19 samples above 0.5 ns). In the CI run at 48d2374 (extracted core): all 20 samples measured, loop gain 0.16 to 0.21 (met) and settling 0.69 to 0.72 ns (every sample missed). Listed in pending where missed.
+     - Four degenerated detector instances a side and two reference instances. The envelope_samples bench was reworked so that every sample gives a figure: drives of -26, -24 and -22 dBm around the nominal peak of the loop gain at fast_cold, steps from -36 dBm up to -20 dBm and down to -24 dBm. On the schematic all 20 samples at fast_cold measured: loop gain 0.28 to 0.45 (met), settling 0.49 to 0.75 ns (19 samples above 0.5 ns). In the CI run at 48d2374 (extracted core): all 20 samples measured, loop gain 0.16 to 0.21 (met) and settling 0.69 to 0.72 ns (every sample missed). Outside CI the adaptive bench on the samples of lowest and highest loop gain (17 and 8) gave 1.27 dB and 1.22 dB at fast_cold (adaptive bias notes). Listed in pending where missed.
    * - R14
      - Four leaves drawn apart leave their wiring without DRC, LVS or extraction.
      - serious

@@ -269,3 +269,25 @@ below ib_output, holds the diode's drain near ib_output. The first shift device 
 fast_cold expanded by 3.7 dB at 7.7 dBm of output. A 1 um shift device keeps the ratio near its
 nominal value. The change was not taken into the cell, because the corner spread of the detector's
 lift is larger than the mirror's share of it (output compression notes).
+
+Adaptive gain on the samples of lowest and highest loop gain
+------------------------------------------------------------
+
+In the CI run at 48d2374 (extracted core) the envelope_samples bench at fast_cold gave its lowest
+largest loop gain in sample 17 (0.158) and its highest in sample 8 (0.208). The adaptive bench was
+run on those two dies with ``make adaptive_seeds ADAPTIVE_SEEDS=17,8``, which hands each run the
+sample's own mismatch seed. Each trim ended on the same code and current as in the CI run's
+envelope_samples bench (code 8 at 7.995 mA and code 6 at 7.695 mA), so the dies are the same.
+
+.. table:: Adaptive bench at fast_cold on two mismatch samples, extracted core
+
+   ============================= ============== ============ ============
+   sample (loop gain)            closed (dBm)   open (dBm)   gain (dB)
+   ============================= ============== ============ ============
+   17, lowest (0.158)            3.09           1.81         1.27
+   8, highest (0.208)            2.17           0.95         1.22
+   ============================= ============== ============ ============
+
+Both stay below the plan's 3 dB and the specification's 2 dB, which the specification sets at tt
+only. The command exits non-zero because the records configuration's own row (at least 2 dB) is
+missed.
