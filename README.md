@@ -89,7 +89,7 @@ make system      # main job: power-up, trim and 60 GHz gain of the whole circuit
 bash .ci/run     # the tests: unit tests, then signoff run on every configuration
 ```
 
-`make test` is the test command that `.ci/run` runs after installing what it needs. `make layout` draws the core into `build/layout`, `make trim60` runs the 60-sample trim that CI leaves out and writes its record into `doc/trim60.rst`, and `make crossings` runs the crossings that `doc/crossings.rst` records.
+`make test` is the test command that `.ci/run` runs after installing what it needs. `make layout` draws the core into `build/layout`, `make trim60` runs the 60-sample trim that CI leaves out and writes its record into `doc/trim60.rst`, `make crossings` runs the crossings that `doc/crossings.rst` records, and `make adaptive_seeds ADAPTIVE_SEEDS=A,B` runs the adaptive bench at fast_cold on two chosen mismatch seeds (records configuration in `records/`).
 
 ## Layout of the repository
 
