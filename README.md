@@ -56,7 +56,7 @@ The drawn core has its own configuration, `signoff/pa60_core.toml`. Run on the s
 
 ![pa60_core layout](doc/pa60_core.png)
 
-The whole CI run on a clean clone took 69 min 23 s of wall time on 8 cores (480 CPU minutes), over the 30-minute aim and above the plan's 60-minute ceiling; the extracted core roughly doubles every transient, and envelope_samples alone costs about 140 CPU minutes. That run's verdict for pa60 was SIGNOFF FAIL, because two rows missed on the extracted core (ampm_at_6dbm at slow_cold, and bias_loop_gain unmeasured at tt and slow_hot) were not yet in `signoff/pending`. Both were added after it. Only documents, the pending list and one unit test (merged with its twin, same cases) changed after that run, so its figures stand and the verdict they give with the present list is SIGNOFF OPEN. The whole CI was not run again. The core's configuration, which CI did not reach after that failure, was run on the same clone and gave SIGNOFF PASS.
+The whole CI run on a clean clone took 69 min 23 s of wall time on 8 cores (480 CPU minutes), over the 30-minute aim and above the plan's 60-minute ceiling; the extracted core roughly doubles every transient, and envelope_samples alone costs about 140 CPU minutes. That run's verdict for pa60 was SIGNOFF FAIL, because two rows missed on the extracted core (ampm_at_6dbm at slow_cold, and bias_loop_gain unmeasured at tt and slow_hot) were not yet in `signoff/pending`. Both were added after it. Only documents, the pending list and one unit test (merged with its twin, same cases) changed after that run, so its figures stand, and with the present list they should give SIGNOFF OPEN. That was not shown: the whole CI was not run again. The core's configuration, which CI did not reach after that failure, was run on the same clone and gave SIGNOFF PASS.
 
 ## Run time
 
