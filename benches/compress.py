@@ -6,7 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from rfbench import DRIVER_COLLECTORS, Corner, print_figures, run_levels  # noqa: E402
 from pa60meas.errors import MeasurementError  # noqa: E402
 from trim_search import search  # noqa: E402
-from pa60meas.compression import one_db_point  # noqa: E402
+from pa60meas.compression import at_compression, one_db_point  # noqa: E402
 
 SMALL_SIGNAL_DBM = -40.0
 SWEEP_DBM = [-30.0, -24.0, -18.0, -12.0, -6.0]
@@ -73,9 +73,13 @@ def compression(corner, code, adaptive=True, tag="compress"):
         low, high, known = bracket(gain_at, estimate if direction == "up" else points["up"]["level"],
                                    small["gain_db"])
         level, _, steps = one_db_point(gain_at, low, high, small["gain_db"], TOLERANCE_DB, MAX_STEPS, known)
-        points[direction] = dict(trials[level], level=level)
-        print(f"{tag} {direction}: 1 dB point at {trials[level]['pin_dbm']:.3f} dBm input,"
-              f" {trials[level]['pout_dbm']:.3f} dBm output after {steps} steps")
+
+        # the search stops within its tolerance, so the point itself comes from the trials either side
+        pin, pout = at_compression([(trial["pin_dbm"], trial["gain_db"], trial["pout_dbm"])
+                                    for trial in trials.values()], small["gain_db"])
+        points[direction] = dict(trials[level], level=level, pin_dbm=pin, pout_dbm=pout)
+        print(f"{tag} {direction}: 1 dB point at {pin:.3f} dBm input, {pout:.3f} dBm output, interpolated"
+              f" after {steps} steps from the trial at {trials[level]['pout_dbm']:.3f} dBm output")
 
     return small, points["up"], points["down"]
 

@@ -1,4 +1,5 @@
 import sys
+import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -19,16 +20,36 @@ PERIODS = 12
 APPROACH_DB = 3.0
 TOLERANCE_DB = 0.05
 MAX_STEPS = 5
+LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "pa60.limits.toml"
 VCE = {"vce_p": (OUTPUT_COLLECTORS[0], OUTPUT_EMITTERS[0]), "vce_n": (OUTPUT_COLLECTORS[1], OUTPUT_EMITTERS[1])}
+
+
+def corner_vdd(name):
+    """Supply of a corner as the limits define it, to tell a run at another supply from the corner's own."""
+    try:
+        corners = tomllib.loads(LIMITS.read_text())["corner"]
+    except (OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        raise MeasurementError(f"cannot read the corners of {LIMITS.name}: {error}") from None
+    for entry in corners:
+        if entry.get("name") == name:
+            return float(entry["vdd"])
+    raise MeasurementError(f"no corner {name} in {LIMITS.name}")
 
 
 def main():
     corner = Corner()
+    # away from the corner's own supply only the peak voltage is wanted, so the small-signal level is left out
+    peak_only = abs(corner.vdd - corner_vdd(corner.name)) > 1e-6
     code = search(corner)
 
-    small, reference = run_levels(corner, code, [SMALL_SIGNAL_DBM, REFERENCE_DBM], "drive_reference", HOLD, PERIODS)
-    print(f"small-signal gain {small['gain_db']:.3f} dB, at {REFERENCE_DBM:.0f} dBm input"
-          f" {reference['gain_db']:.3f} dB and {reference['phase_deg']:.2f} deg")
+    if peak_only:
+        (reference,) = run_levels(corner, code, [REFERENCE_DBM], "drive_reference", HOLD, PERIODS)
+        print(f"at {corner.vdd:g} V, away from the corner's supply, only the peak collector-emitter voltage is solved")
+    else:
+        small, reference = run_levels(corner, code, [SMALL_SIGNAL_DBM, REFERENCE_DBM], "drive_reference", HOLD,
+                                      PERIODS)
+        print(f"small-signal gain {small['gain_db']:.3f} dB, at {REFERENCE_DBM:.0f} dBm input"
+              f" {reference['gain_db']:.3f} dB and {reference['phase_deg']:.2f} deg")
 
     # secant on output power, each level reached from 3 dB below
     trials = []
@@ -50,6 +71,15 @@ def main():
         level += (TARGET_DBM - result["pout_dbm"]) / slope
     else:
         raise MeasurementError(f"output stayed {result['pout_dbm']:.2f} dBm after {MAX_STEPS} steps, not {TARGET_DBM}")
+
+    if peak_only:
+        print(f"simulation cpu {corner.cpu_seconds:.1f} s")
+        print_figures({
+            "vce_peak_v": max(result["vce_p"], result["vce_n"]),
+            "pout_dbm": result["pout_dbm"],
+            "code": code,
+        })
+        return
 
     pout_w = 1e-3 * 10 ** (result["pout_dbm"] / 10)
     pin_w = 1e-3 * 10 ** (result["pin_dbm"] / 10)

@@ -18,6 +18,11 @@ TOP = ROOT / "spice" / "pa60.spice"
 SOURCE_OHMS = 50.0
 LOAD_OHMS = 50.0
 
+# Trapezoidal integration at 1 ps keeps the 60 GHz amplitude within 1% of gear at 0.5 ps, which
+# itself damps the tanks by about 4% against trapezoidal at 0.5 ps, for half the steps.
+RF_OPTIONS = "option method=trap reltol=1e-3 klu"
+RF_STEP = "1p"
+
 # differential nets read by the benches
 DRIVER_COLLECTORS = ("xdut.drv_out_p", "xdut.drv_out_n")
 OUTPUT_COLLECTORS = ("xdut.pa_out_p", "xdut.pa_out_n")
@@ -143,26 +148,24 @@ xdut rf_in rf_out vcc 0 code0 code1 code2 code3 code4 adaptive_en trim_en trim_r
 
 
 def rf_deck(corner, code, levels_dbm, hold, adaptive=True, nodes=()):
-    pwl, t_end, windows = rf_pwl(levels_dbm, hold)
+    source, t_end, starts = rf_source(levels_dbm, hold)
     saves = ["v(src)", "v(rf_out)", "i(vcc)"] + [f"v({node})" for node in nodes]
     deck = corner.deck_head("* pa60 rf transient")
     deck += fixture(corner, code, adaptive)
     deck += f"""
-vsrc src 0 pwl({pwl})
-rsrc src rf_in {SOURCE_OHMS}
+{source}rsrc src rf_in {SOURCE_OHMS}
 rload rf_out 0 {LOAD_OHMS}
 
 .control
 set num_threads=1
-* with reltol=1e-4 the output pair's self-heating stalls the step in saturation
-option method=gear reltol=1e-3
+{RF_OPTIONS}
 save {" ".join(saves)}
-tran 0.5p {t_end:.4e}
+tran {RF_STEP} {t_end:.4e}
 wrdata rf.txt {" ".join(saves)}
 .endc
 .end
 """
-    return deck, windows, ["src", "rf_out", "ivcc"] + list(nodes)
+    return deck, list(starts[1:]) + [t_end], ["src", "rf_out", "ivcc"] + list(nodes)
 
 
 def measure_window(data, t_end, periods, differential=None, peak=None):

@@ -46,3 +46,27 @@ def one_db_point(gain_at, pin_low, pin_high, small_signal_gain, tolerance=0.02, 
         else:
             pin_high, drop_high = pin, drop_mid
     raise MeasurementError(f"no 1 dB point within {tolerance} dB after {max_steps} steps")
+
+
+def at_compression(trials, small_signal_gain, target=1.0):
+    """Input and output power where the gain is target dB below small-signal, from measured trials.
+
+    trials holds (pin_dbm, gain_db, pout_dbm) in any order. The point is interpolated linearly in
+    compression between the nearest trial on each side of target, so a search that stopped within
+    its tolerance still reports the point itself.
+    """
+    points = []
+    for pin, gain, pout in trials:
+        if not all(math.isfinite(value) for value in (pin, gain, pout)):
+            raise MeasurementError(f"trial at {pin} dBm input is not a number")
+        points.append((small_signal_gain - gain, pin, pout))
+    if not math.isfinite(small_signal_gain):
+        raise MeasurementError("small-signal gain is not a number")
+    below = [point for point in points if point[0] <= target]
+    above = [point for point in points if point[0] > target]
+    if not below or not above:
+        raise MeasurementError(f"the trials do not hold {target} dB of compression between them")
+    low = max(below, key=lambda point: (point[0], point[1]))
+    high = min(above, key=lambda point: (point[0], -point[1]))
+    share = (target - low[0]) / (high[0] - low[0])
+    return low[1] + share * (high[1] - low[1]), low[2] + share * (high[2] - low[2])

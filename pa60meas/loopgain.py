@@ -6,22 +6,6 @@ from .errors import MeasurementError
 from .fourier import _check_trace
 
 
-def loop_gain(open_step, closed_step):
-    """Loop gain of a positive-feedback bias loop from one injected step.
-
-    The same current step is injected with the loop open and closed. Closed,
-    the response grows to open / (1 - T), so T = 1 - open / closed.
-    """
-    if not (math.isfinite(open_step) and math.isfinite(closed_step)):
-        raise MeasurementError("step response is not a number")
-    if open_step == 0 or closed_step == 0:
-        raise MeasurementError("a step response is zero")
-    ratio = closed_step / open_step
-    if ratio <= 0:
-        raise MeasurementError("the closed-loop response moved against the open-loop one")
-    return 1.0 - 1.0 / ratio
-
-
 def period_average(t, v, period, points_per_period=64):
     """Moving average of v over one whole period, centred on each point of a uniform grid."""
     t, v = _check_trace(t, v)
@@ -50,21 +34,6 @@ def whole_period_mean(t, v, t_end, periods, period, points_per_period=64):
     count = int(periods * points_per_period)
     grid = t_start + (np.arange(count) + 0.5) * (t_end - t_start) / count
     return float(np.mean(np.interp(grid, t, v)))
-
-
-def pulse_step(t, v, t_on, t_off, t_end, periods, period):
-    """Response of v to a pulse from t_on to t_off, from whole-period means ending at the three times.
-
-    The baseline is the straight line through the windows ending at t_on and t_end, taken at
-    t_off, so a linear drift cancels whether or not the pulse and the time after it are equal.
-    """
-    if not t_on < t_off < t_end:
-        raise MeasurementError("pulse times are not in order on, off, end")
-    width = periods * period
-    if t_off - t_on < width or t_end - t_off < width:
-        raise MeasurementError("the pulse or the time after it is shorter than the averaging window")
-    before, during, after = (whole_period_mean(t, v, end, periods, period) for end in (t_on, t_off, t_end))
-    return during - (before + (after - before) * (t_off - t_on) / (t_end - t_on))
 
 
 def step_settling(t, v, t_step, t_end, period, lead=0.2e-9):
@@ -117,3 +86,99 @@ def largest(values):
             raise MeasurementError(f"{name} is not a number")
     name = max(values, key=values.get)
     return name, values[name]
+
+
+def _step_basis(s, rate):
+    if rate == 0:
+        return s
+    return -np.expm1(-rate * s)
+
+
+def _fit_at_rate(s, y, rate):
+    basis = _step_basis(s, rate)
+    norm = float(np.sum(basis * basis))
+    if norm == 0:
+        return 0.0, np.inf
+    amplitude = float(np.sum(basis * y)) / norm
+    residual = y - amplitude * basis
+    return amplitude, float(np.sum(residual * residual))
+
+
+def fit_step(t, v, t_on, window, period, lead=0.5e-9, drift=True):
+    """First-order fit to the period-averaged response of v to a current step at t_on.
+
+    The baseline, and with drift its slope, come from a straight line through the lead before
+    the step and are carried across the window. The response above that line is fitted as
+    a (1 - exp(-r s)) with s = t - t_on, leaving out the first period, which the average smears
+    across the edge. The rate r may be zero or negative, as a loop that holds or grows on its
+    own gives. Returns the amplitude a, the rate r in 1/s, the time constant 1/r, the baseline
+    and its slope, the initial slope a r of the response, and the fit's rms residual as a share of a.
+    """
+    t, v = _check_trace(t, v)
+    if not (window > 4 * period > 0 and lead > 4 * period):
+        raise MeasurementError("the lead and the fitting window must each span more than four periods")
+    if not (t[0] <= t_on - lead - period and t_on + window + period <= t[-1] + 1e-18):
+        raise MeasurementError(f"fitting window {t_on - lead:.4g}..{t_on + window:.4g} s lies outside the trace")
+    keep = (t >= t_on - lead - period) & (t <= t_on + window + period)
+    centres, means = period_average(t[keep], v[keep], period)
+    s_all = centres - t_on
+
+    before = (s_all >= -lead) & (s_all <= -period / 2)
+    if drift:
+        slope, baseline = np.polyfit(s_all[before], means[before], 1)
+    else:
+        slope, baseline = 0.0, float(np.mean(means[before]))
+    # four averaged points a period are plenty for a response that is slow against the carrier
+    inside = np.flatnonzero((s_all >= period) & (s_all <= window))[::16]
+    s = s_all[inside]
+    y = means[inside] - baseline - slope * s
+    if s.size < 16:
+        raise MeasurementError("too few averaged points in the fitting window")
+
+    # coarse grid of rates, from growth through a held ramp to ten times the averaging limit
+    span = s[-1]
+    grid = np.concatenate((np.linspace(-10.0, 0.0, 101), np.geomspace(0.02, 10 * span / period, 400))) / span
+    errors = [_fit_at_rate(s, y, rate)[1] for rate in grid]
+    best = int(np.argmin(errors))
+    if best == len(grid) - 1:
+        raise MeasurementError("the step is faster than the period average resolves")
+    if best == 0:
+        raise MeasurementError("the response grows faster than the fit follows")
+    low, high = grid[best - 1], grid[best + 1]
+    golden = (np.sqrt(5) - 1) / 2
+    for _ in range(60):
+        left, right = high - golden * (high - low), low + golden * (high - low)
+        if _fit_at_rate(s, y, left)[1] < _fit_at_rate(s, y, right)[1]:
+            high = right
+        else:
+            low = left
+    rate = (low + high) / 2
+    amplitude, error = _fit_at_rate(s, y, rate)
+    if amplitude == 0 or not np.isfinite(amplitude):
+        raise MeasurementError("the fitted step has no amplitude")
+    return {
+        "amplitude": amplitude,
+        "rate": float(rate),
+        "tau": float(1 / rate) if rate else math.inf,
+        "initial_slope": float(amplitude * rate if rate else amplitude),
+        "baseline": float(baseline),
+        "drift": float(slope),
+        "rms": float(np.sqrt(error / s.size) / abs(amplitude)),
+    }
+
+def loop_gain_from_fits(opened, closed, max_rms=0.05):
+    """Loop gain T = 1 - r_closed / r_open of a first-order loop from its two fitted step responses.
+
+    A closed-loop rate of zero or below reads T >= 1, a loop that holds or grows on its own.
+    """
+    for name, fit in (("open", opened), ("closed", closed)):
+        if not all(math.isfinite(fit[key]) for key in ("amplitude", "rate", "rms")):
+            raise MeasurementError(f"the {name}-loop fit is not a number")
+        if fit["rms"] > max_rms:
+            raise MeasurementError(f"the {name}-loop response is not first order: rms residual"
+                                   f" {fit['rms']:.3f} of its amplitude")
+    if opened["rate"] <= 0:
+        raise MeasurementError("the open-loop response does not settle")
+    if opened["initial_slope"] * closed["initial_slope"] <= 0:
+        raise MeasurementError("the closed-loop response moved against the open-loop one")
+    return 1.0 - closed["rate"] / opened["rate"]

@@ -1,11 +1,10 @@
 import numpy as np
 import pytest
 
-from pa60meas.compression import one_db_point
+from pa60meas.compression import at_compression, one_db_point
 from pa60meas.errors import MeasurementError
 from pa60meas.fourier import harmonic, power_dbm, wrap_degrees
-from pa60meas.loopgain import (largest, loop_gain, period_average, pulse_step, settling_time, step_settling,
-                               whole_period_mean)
+from pa60meas.loopgain import largest, period_average, settling_time, step_settling, whole_period_mean
 from pa60meas.sparams import mixed_mode, mu_factor, rollett_k, worst
 from pa60meas.spice import read_wrdata, measures
 
@@ -131,19 +130,6 @@ def test_harmonic_rejects_nan_frequency():
         harmonic(t, np.cos(2 * np.pi * F0 * t), float("nan"), 1e-9, 10)
 
 
-def test_loop_gain():
-    assert loop_gain(1e-3, 2e-3) == pytest.approx(0.5)
-    assert loop_gain(1e-3, 5e-3) == pytest.approx(0.8)
-    assert loop_gain(-1e-3, -2e-3) == pytest.approx(0.5)
-    assert loop_gain(2e-3, 1e-3) == pytest.approx(-1.0)
-
-
-@pytest.mark.parametrize("open_step, closed_step", [(0, 1e-3), (1e-3, 0), (1e-3, -1e-3), (float("nan"), 1e-3)])
-def test_loop_gain_bad_steps_fail(open_step, closed_step):
-    with pytest.raises(MeasurementError):
-        loop_gain(open_step, closed_step)
-
-
 def test_period_average_removes_carrier():
     t = uneven_time(2e-9, points=40000)
     level = 0.8 + 0.05 * (t > 1e-9)
@@ -203,27 +189,6 @@ def test_settling_time_with_ripple_on_the_tail():
     v = np.where(t < 1e-9, 0.0, 1 - np.exp(-(t - 1e-9) / tau)) + 0.03 * np.sin(2 * np.pi * 48e9 * t)
     settle = settling_time(t, v, 1e-9)
     assert tau * np.log(1 / 0.13) < settle < tau * np.log(1 / 0.07)
-
-
-@pytest.mark.parametrize("sign", [1, -1])
-@pytest.mark.parametrize("on, off, end", [(1e-9, 2e-9, 3e-9), (0.6e-9, 1.8e-9, 2.6e-9)])
-def test_pulse_step_on_a_drifting_node(sign, on, off, end):
-    t = uneven_time(3e-9, points=40000)
-    pulse = sign * 5e-3 * ((t > on) & (t <= off))
-    v = 0.1 + 4e-3 * t / 1e-9 + pulse + 0.05 * np.sin(2 * np.pi * F0 * t)
-    step = pulse_step(t, v, on, off, end, 12, 1 / F0)
-    assert step == pytest.approx(sign * 5e-3, abs=1e-4)
-
-
-def test_pulse_step_bad_times_fail():
-    t = uneven_time(3e-9, points=40000)
-    v = np.zeros_like(t)
-    with pytest.raises(MeasurementError, match="order"):
-        pulse_step(t, v, 2e-9, 1e-9, 3e-9, 12, 1 / F0)
-    with pytest.raises(MeasurementError, match="shorter"):
-        pulse_step(t, v, 1e-9, 1.1e-9, 3e-9, 12, 1 / F0)
-    with pytest.raises(MeasurementError, match="outside"):
-        pulse_step(t, v, 1e-9, 2e-9, 3.5e-9, 12, 1 / F0)
 
 
 @pytest.mark.parametrize("direction", [1, -1])
@@ -424,3 +389,32 @@ def test_largest_tone_bad_window_fails():
     v[10] = np.inf
     with pytest.raises(MeasurementError):
         largest_tone(t, v, 1e-9, 5e-9, 1e9, 120e9)
+
+
+def rapp_trials(levels):
+    return [(pin, *rapp_gain(pin)) for pin in levels]
+
+
+def test_at_compression_interpolates_between_the_nearest_trials():
+    x = np.sqrt(10 ** (2 / 10) - 1)
+    expected_pout = 10 + 10 * np.log10(x) - 1
+    trials = rapp_trials([-30, -12, -11.4, -10.9, -9.0, 0])
+    pin, pout = at_compression(trials, 20.0)
+    assert pout == pytest.approx(expected_pout, abs=0.05)
+    assert pin == pytest.approx(expected_pout - 19, abs=0.05)
+    assert at_compression(trials[::-1], 20.0) == pytest.approx((pin, pout))
+
+
+def test_at_compression_reads_another_target():
+    pin, pout = at_compression(rapp_trials(np.arange(-30, 0.5, 0.5)), 20.0, target=3.0)
+    assert pout - pin == pytest.approx(17.0, abs=0.02)
+
+
+@pytest.mark.parametrize("bad", ["all_below", "all_above", "nan"])
+def test_at_compression_without_a_bracket_or_with_nan_fails(bad):
+    levels = {"all_below": [-30, -20], "all_above": [0, 5], "nan": [-30, 0]}[bad]
+    trials = rapp_trials(levels)
+    if bad == "nan":
+        trials[0] = (trials[0][0], float("nan"), trials[0][2])
+    with pytest.raises(MeasurementError):
+        at_compression(trials, 20.0)
