@@ -11,22 +11,22 @@ vcode0 drive0 0 pwl(0 0 200n 0 200.1n {vdd} 400n {vdd} 400.1n 0 600n 0 600.1n {v
 + 4800n {vdd} 4800.1n 0 5000n 0 5000.1n {vdd} 5200n {vdd} 5200.1n 0 5400n 0 5400.1n {vdd}
 + 5600n {vdd} 5600.1n 0 5800n 0 5800.1n {vdd} 6000n {vdd} 6000.1n 0 6200n 0 6200.1n {vdd}
 + 6400n {vdd} 6400.1n 0)
-rcode0 drive0 code0 1k
+rcode0 drive0 code0 200
 vcode1 drive1 0 pwl(0 0 400n 0 400.1n {vdd} 800n {vdd} 800.1n 0 1200n 0 1200.1n {vdd}
 + 1600n {vdd} 1600.1n 0 2000n 0 2000.1n {vdd} 2400n {vdd} 2400.1n 0 2800n 0 2800.1n {vdd}
 + 3200n {vdd} 3200.1n 0 3600n 0 3600.1n {vdd} 4000n {vdd} 4000.1n 0 4400n 0 4400.1n {vdd}
 + 4800n {vdd} 4800.1n 0 5200n 0 5200.1n {vdd} 5600n {vdd} 5600.1n 0 6000n 0 6000.1n {vdd}
 + 6400n {vdd} 6400.1n 0)
-rcode1 drive1 code1 1k
+rcode1 drive1 code1 200
 vcode2 drive2 0 pwl(0 0 800n 0 800.1n {vdd} 1600n {vdd} 1600.1n 0 2400n 0 2400.1n {vdd}
 + 3200n {vdd} 3200.1n 0 4000n 0 4000.1n {vdd} 4800n {vdd} 4800.1n 0 5600n 0 5600.1n {vdd}
 + 6400n {vdd} 6400.1n 0)
-rcode2 drive2 code2 1k
+rcode2 drive2 code2 200
 vcode3 drive3 0 pwl(0 0 1600n 0 1600.1n {vdd} 3200n {vdd} 3200.1n 0 4800n 0 4800.1n {vdd}
 + 6400n {vdd} 6400.1n 0)
-rcode3 drive3 code3 1k
+rcode3 drive3 code3 200
 vcode4 drive4 0 pwl(0 0 3200n 0 3200.1n {vdd})
-rcode4 drive4 code4 1k
+rcode4 drive4 code4 200
 
 vsupply vcc 0 {vdd}
 venable enable 0 pwl(0 {vdd} 6.6u {vdd} 6.601u 0 6.8u 0 6.801u {vdd})

@@ -20,11 +20,11 @@ cblock4 port4 xdut.pa_out_n 100p
 
 * control pins from cmos-level sources
 vcode code 0 dc {vdd}
-rcode0 code code0 1k
-rcode1 code code1 1k
-rcode2 code code2 1k
-rcode3 code code3 1k
-rcode4 code code4 1k
+rcode0 code code0 200
+rcode1 code code1 200
+rcode2 code code2 200
+rcode3 code code3 200
+rcode4 code code4 200
 vadaptive adaptive_src 0 dc {vdd}
 radaptive adaptive_src adaptive_en 1k
 vtrim trim_src 0 dc 0

@@ -13,13 +13,13 @@ rsupply supply vcc 0.05
 vhigh high 0 pwl(0 0 {tramp} {vdd})
 
 * code 16, adaptive loop closed, trim off, through driver resistance
-rcode0 code0 0 1k
-rcode1 code1 0 1k
-rcode2 code2 0 1k
-rcode3 code3 0 1k
-rcode4 high code4 1k
+rcode0 code0 0 200
+rcode1 code1 0 200
+rcode2 code2 0 200
+rcode3 code3 0 200
+rcode4 high code4 200
 radaptive high adaptive_en 1k
-rtrim trim_en 0 1k
+rtrim trim_en 0 200
 rtrimref trim_ref 0 1meg
 ctrimhigh trim_high 0 10f
 

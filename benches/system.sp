@@ -14,15 +14,14 @@ rtester trim_ref 0 10meg
 ctester trim_ref 0 20p
 
 * tester clock, reset and start through 50 ohm with 2 ns edges
-vclock clock_src 0 pulse(0 {vdd} 150n 2n 2n 48n 100n)
+* no pin capacitance: the bridge loads nothing, and a 50 ff pin (2.5 ps) restarts the step at picoseconds after every edge
+* trim_done rises on the 28th clock after the first one, at 2.91 us
+vclock clock_src 0 pulse(0 {vdd} 110n 2n 2n 48n 100n)
 rclock clock_src clk 50
-vreset reset_src 0 pwl(0 0 300n 0 302n {vdd})
+vreset reset_src 0 pwl(0 0 160n 0 162n {vdd})
 rreset reset_src rst_n 50
-vstart start_src 0 pwl(0 0 500n 0 502n {vdd})
+vstart start_src 0 pwl(0 0 260n 0 262n {vdd})
 rstart start_src trim_start 50
-cclk clk 0 50f
-crst rst_n 0 50f
-cstart trim_start 0 50f
 chigh trim_high 0 50f
 
 * trim logic in icarus
@@ -43,20 +42,20 @@ rtrim_en drive_en trim_en 200
 cdone trim_done 0 50f
 crange trim_range 0 50f
 
-* 60 GHz source, 50 ohm, -20 dBm available, 100 ps envelope ramp from 3.3 us
+* 60 GHz source, 50 ohm, -20 dBm available, 100 ps envelope ramp from 3.06 us
 * the carrier is a 16-point table repeated after td, so the time step follows it only in the rf window
 vcarrier carrier 0 pwl(0 0 1.0417p 0.38268 2.0833p 0.70711 3.1250p 0.92388 4.1667p 1.00000 5.2083p 0.92388
 + 6.2500p 0.70711 7.2917p 0.38268 8.3333p 0.00000 9.3750p -0.38268 10.4167p -0.70711 11.4583p -0.92388
-+ 12.5000p -1.00000 13.5417p -0.92388 14.5833p -0.70711 15.6250p -0.38268 16.6667p 0) r=0 td=3.3u
-venvelope envelope 0 pwl(0 0 3.3u 0 3.3001u 63.246m)
++ 12.5000p -1.00000 13.5417p -0.92388 14.5833p -0.70711 15.6250p -0.38268 16.6667p 0) r=0 td=3.06u
+venvelope envelope 0 pwl(0 0 3.06u 0 3.0601u 63.246m)
 bsrc src 0 v=v(carrier)*v(envelope)
 rsrc src rf_in 50
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+option method=gear reltol=1e-4 klu
 save v(src) v(rf_out) v(trim_done) v(trim_range) v(code0) v(code1) v(code2) v(code3) v(code4) i(vcc)
-tran 2n 3.3009u
+tran 10n 3.0609u
 wrdata system.txt v(src) v(rf_out) v(trim_done) v(trim_range) v(code0) v(code1) v(code2) v(code3) v(code4)
 rusage all > system_rusage.txt
 .endc

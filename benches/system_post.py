@@ -11,7 +11,7 @@ from pa60meas.spice import read_wrdata  # noqa: E402
 from pa60meas.trim import first_rise, read_code  # noqa: E402
 
 F0 = 60e9
-RF_START = 3.3e-6
+RF_START = 3.06e-6
 PERIODS = 24
 VDD_LOGIC = 1.2
 

@@ -15,10 +15,15 @@ LOGIC = ROOT / "logic" / "pa60_trim.sv"
 TRIM_TEMP = 27
 TRIM_VDD = 1.2
 TRIM_REF = 4.04e-3
+# Switching the MSB leaves a tail of about 30 ns on the DAC current, so the trial at code 8 after
+# code 16 can take 180 ns to decide. A 90 ns clock ended a fast_cold sample one code low.
 CLOCK_PERIOD = 100e-9
-T_RESET = 150e-9
-T_START = 280e-9
-T_STOP = 3.3e-6
+CLOCK_DELAY = 10e-9
+T_RESET = 60e-9
+T_START = 160e-9
+# trim_done rises on the 28th clock after the first one (2.81 us), and the current is within 20 ppm 270 ns later
+T_STOP = 3.16e-6
+STEP = 10e-9
 CODE_BITS = 5
 IQ_WINDOW = 100e-9
 
@@ -58,15 +63,13 @@ def search_deck(corner, image, trim_ref=TRIM_REF, adaptive=True):
     deck += tester_lines(trim_ref, adaptive)
     deck += f"""
 * tester clock, reset and start through 50 ohm with 2 ns edges
-vclock clock_src 0 pulse(0 {{vdd}} 50n 2n 2n {CLOCK_PERIOD / 2 - 2e-9:.4g} {CLOCK_PERIOD:.4g})
+* no pin capacitance: the bridge loads nothing, and a 50 ff pin (2.5 ps) restarts the step at picoseconds after every edge
+vclock clock_src 0 pulse(0 {{vdd}} {CLOCK_DELAY:.4g} 2n 2n {CLOCK_PERIOD / 2 - 2e-9:.4g} {CLOCK_PERIOD:.4g})
 rclock clock_src clk 50
 vreset reset_src 0 pwl(0 0 {T_RESET:.4g} 0 {T_RESET + 2e-9:.4g} {{vdd}})
 rreset reset_src rst_n 50
 vstart start_src 0 pwl(0 0 {T_START:.4g} 0 {T_START + 2e-9:.4g} {{vdd}})
 rstart start_src trim_start 50
-cclk clk 0 50f
-crst rst_n 0 50f
-cstart trim_start 0 50f
 chigh trim_high 0 50f
 
 * logic
@@ -91,8 +94,8 @@ xdut rf_in rf_out vcc 0 code0 code1 code2 code3 code4 adaptive_en trim_en trim_r
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
-tran 2n {T_STOP:.4g}
+option method=gear reltol=1e-4 klu
+tran {STEP:.4g} {T_STOP:.4g}
 wrdata search.txt v(code0) v(code1) v(code2) v(code3) v(code4) v(trim_done) v(trim_range) v(trim_en) v(trim_high)
 + v(trim_ref) i(l.xdut.xw_out_feed.lw)
 .endc
@@ -134,7 +137,9 @@ def search(corner, name="trim_search", trim_ref=TRIM_REF, adaptive=True):
     return search_details(corner, name, trim_ref, adaptive)["code"]
 
 
-PHASE = 600e-9
+# a step to code 16 settles within 0.01% in 300 ns
+PHASE = 500e-9
+WINDOW = 100e-9
 EDGE = 2e-9
 
 
@@ -171,8 +176,8 @@ xdut rf_in rf_out vcc 0 code0 code1 code2 code3 code4 adaptive_en trim_en trim_r
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
-tran 2n {len(phases) * PHASE:.6g}
+option method=gear reltol=1e-4 klu
+tran {STEP:.4g} {len(phases) * PHASE:.6g}
 wrdata phases.txt i(l.xdut.xw_out_feed.lw) i(vcc) v(trim_ref) v(xdut.xcomparator.replica_e1)
 + v(xdut.pa_out_p) v(xdut.vb_out) v(trim_high)
 .endc
@@ -181,7 +186,7 @@ wrdata phases.txt i(l.xdut.xw_out_feed.lw) i(vcc) v(trim_ref) v(xdut.xcomparator
     return deck
 
 
-def phase_averages(path, count, window=200e-9):
+def phase_averages(path, count, window=WINDOW):
     names = ["iq", "ivcc", "collector", "emitter", "output_collector", "vb_out", "high"]
     data = spice.read_wrdata(path, names)
     return [{name: window_mean(data["x"], data[name], (index + 1) * PHASE - window, (index + 1) * PHASE)
