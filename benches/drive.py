@@ -4,7 +4,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from rfbench import OUTPUT_COLLECTORS, OUTPUT_EMITTERS, Corner, print_figures, run_levels  # noqa: E402
+from rfbench import (COMPRESSION_STEP, OUTPUT_COLLECTORS, OUTPUT_EMITTERS, RF_STEP, Corner,  # noqa: E402
+                     print_figures, run_levels)
 from pa60meas.errors import MeasurementError  # noqa: E402
 from trim_search import search  # noqa: E402
 from pa60meas.fourier import wrap_degrees  # noqa: E402
@@ -38,12 +39,14 @@ def corner_vdd(name):
 
 def main():
     corner = Corner()
-    # away from the corner's own supply only the peak voltage is wanted, so the small-signal level is left out
+    # away from the corner's own supply only the peak voltage is wanted, so the small-signal level is
+    # left out and the coarser step, which reads the swing about 3% low, is enough
     peak_only = abs(corner.vdd - corner_vdd(corner.name)) > 1e-6
+    time_step = RF_STEP if peak_only else COMPRESSION_STEP
     code = search(corner)
 
     if peak_only:
-        (reference,) = run_levels(corner, code, [REFERENCE_DBM], "drive_reference", HOLD, PERIODS)
+        (reference,) = run_levels(corner, code, [REFERENCE_DBM], "drive_reference", HOLD, PERIODS, step=time_step)
         print(f"at {corner.vdd:g} V, away from the corner's supply, only the peak collector-emitter voltage is solved")
     else:
         small, reference = run_levels(corner, code, [SMALL_SIGNAL_DBM, REFERENCE_DBM], "drive_reference", HOLD,
@@ -56,8 +59,7 @@ def main():
     level = TARGET_DBM - reference["gain_db"]
     for step in range(MAX_STEPS):
         result = run_levels(corner, code, [level - APPROACH_DB, level], f"drive{step}", [APPROACH_HOLD, TRIAL_HOLD],
-                            PERIODS,
-                            peak=VCE)[1]
+                            PERIODS, peak=VCE, step=time_step)[1]
         trials.append((level, result))
         print(f"requested {level:.3f} dBm: input {result['pin_dbm']:.3f} dBm, output {result['pout_dbm']:.3f} dBm")
         if abs(result["pout_dbm"] - TARGET_DBM) <= TOLERANCE_DB:

@@ -18,10 +18,13 @@ TOP = ROOT / "spice" / "pa60.spice"
 SOURCE_OHMS = 50.0
 LOAD_OHMS = 50.0
 
-# Trapezoidal integration at 1 ps keeps the 60 GHz amplitude within 1% of gear at 0.5 ps, which
-# itself damps the tanks by about 4% against trapezoidal at 0.5 ps, for half the steps.
 RF_OPTIONS = "option method=trap reltol=1e-3 klu"
+
+# At 1 ps the 60 GHz gain reads about 0.3 dB low against 0.25 ps, which moves time constants and
+# settling little. Near the 1 dB point the gain falls only 0.18 dB per dB of drive, so there the same
+# error read OP1dB 0.4 dB low at tt, and compression is stepped at 0.25 ps.
 RF_STEP = "1p"
+COMPRESSION_STEP = "0.25p"
 
 # differential nets read by the benches
 DRIVER_COLLECTORS = ("xdut.drv_out_p", "xdut.drv_out_n")
@@ -147,7 +150,7 @@ xdut rf_in rf_out vcc 0 code0 code1 code2 code3 code4 adaptive_en trim_en trim_r
 """
 
 
-def rf_deck(corner, code, levels_dbm, hold, adaptive=True, nodes=()):
+def rf_deck(corner, code, levels_dbm, hold, adaptive=True, nodes=(), step=COMPRESSION_STEP):
     source, t_end, starts = rf_source(levels_dbm, hold)
     saves = ["v(src)", "v(rf_out)", "i(vcc)"] + [f"v({node})" for node in nodes]
     deck = corner.deck_head("* pa60 rf transient")
@@ -160,7 +163,7 @@ rload rf_out 0 {LOAD_OHMS}
 set num_threads=1
 {RF_OPTIONS}
 save {" ".join(saves)}
-tran {RF_STEP} {t_end:.4e}
+tran {step} {t_end:.4e}
 wrdata rf.txt {" ".join(saves)}
 .endc
 .end
@@ -200,12 +203,12 @@ def measure_window(data, t_end, periods, differential=None, peak=None):
 
 
 def run_levels(corner, code, levels_dbm, name, hold=0.5e-9, periods=18, adaptive=True,
-               differential=None, peak=None):
+               differential=None, peak=None, step=COMPRESSION_STEP):
     """One transient through the input levels; a measurement at the end of each hold."""
     nodes = []
     for pair in list((differential or {}).values()) + list((peak or {}).values()):
         nodes += [node for node in pair if node not in nodes]
-    deck, windows, columns = rf_deck(corner, code, levels_dbm, hold, adaptive, nodes)
+    deck, windows, columns = rf_deck(corner, code, levels_dbm, hold, adaptive, nodes, step)
     corner.run(deck, name)
     data = spice.read_wrdata(corner.workdir / "rf.txt", columns)
     results = []

@@ -1,0 +1,88 @@
+Bench run time design notes
+===========================
+
+The sign-off configuration of the amplifier must run within 160 CPU minutes and 30 minutes of wall
+time on 8 cores, so that a 2-core machine still finishes inside CI's two hours. The clean-clone CI
+run of 6f9f393 spent 477 CPU minutes on it. Every bench was fitted to what its figures need, with no
+corner, sample, drive level, row or fault removed. The budget and the measured cost of each bench
+are in the README. This note records how each window and step was chosen and which figures moved.
+
+Integration of the RF transients
+--------------------------------
+
+The RF benches used to step a PWL carrier at 16 points a period with gear integration at a 0.5 ps
+print step. Every PWL point is a breakpoint, after which ngspice restarts at first order with a
+tenth of the step, so most of the run went into restarts. The carrier is now a B source that
+multiplies a PWL envelope by a sine, and the solver is KLU, which gave the same figures to five
+digits as the default solver for about 20% less CPU.
+
+With a smooth source the step is set by the print step alone, and the integration error shows. The
+compress bench was run at tt on the extracted core with only the method and step changed (variants
+of commit 0c5b902, code 16 in every run):
+
+.. table:: Compress bench at tt against integration method and step
+
+   ======================== ============= ============ ================== ========
+   carrier, method, step    small-signal  OP1dB, dBm   up less down, dB   CPU, s
+                            gain, dB
+   ======================== ============= ============ ================== ========
+   PWL, gear, 0.5 ps (old)  21.54         1.10         -0.004             407
+   B source, gear, 0.5 ps   21.32         0.65         -0.036             210
+   B source, trap, 1 ps     21.48         0.67         -0.036             116
+   B source, trap, 0.5 ps   21.69         0.84         -0.037             213
+   B source, trap, 0.25 ps  21.74         1.07         -0.015             274
+   ======================== ============= ============ ================== ========
+
+The ac bench gives 21.77 dB at 60 GHz at tt from the small-signal analysis, which has no
+integration error. Gear damps the tanks, and trapezoidal integration converges on the ac figure as
+the step shrinks. Near the 1 dB point the gain falls only about 0.18 dB per dB of drive, so an error
+of a few hundredths of a dB in gain moves OP1dB by tenths. The old figure lay close to the converged
+one only because the restarts after each PWL point shortened its steps.
+
+The benches whose figures are compression, gain at a drive or phase (compress, adaptive, drive) step
+at 0.25 ps with trapezoidal integration. The envelope benches judge time constants and 10% settling,
+which a gain error of 0.3 dB barely moves, and step at 1 ps. The drive bench's run at 1.26 V solves
+only for the peak collector-emitter voltage, with the small-signal level left out, and steps at
+1 ps, which reads the swing about 3% low.
+
+The 1 dB point is interpolated between the trials on either side of 1 dB, because the search stops
+within 0.1 dB of gain drop, which is up to 0.5 dB of output power on this flat curve. The up/down
+row then judges the bias loop, not the search tolerance.
+
+Trim search
+-----------
+
+The tester clock stays at 100 ns. Switching the DAC's MSB leaves a tail of about 30 ns on its
+current, so the trial of code 8 after code 16 took up to 180 ns to decide at fast_cold, against the
+200 ns that the logic allows. With 90 ns and 80 ns clocks a fast_cold sample ended at code 7 instead
+of 8. The time went instead into the tester pins and the waits. The clock, reset and start pins
+keep their 50 ohm source but carry no 50 fF pin capacitor, whose 2.5 ps pole restarted the step
+at picoseconds after every edge. Reset and start come earlier, the stop time follows trim_done by
+the 350 ns that the output current needs, the largest step is 10 ns and each quiescent phase is
+500 ns with a 100 ns average. Over 4 samples and the nominal run of tt, slow_cold and fast_cold
+every code and every figure matched the old settings (largest change 7e-4 in untrimmed_error_pct),
+and a trim run fell from about 43 s to about 21 s of CPU. The system bench keeps its clock and
+starts its RF window at 3.06 us, 146 ns after trim_done as before.
+
+Quiet bench
+-----------
+
+The kicks come at 500 ns instead of 1.5 us. vb_out and the supply current ring at about 12 MHz after
+the supply ramp and are within 10 uV and 1e-5 of their final values by 432 ns and 521 ns at tt. The
+bias settles in 1 ns steps, and from the first kick an isolated 1 fF capacitor on a 200 GHz source
+holds the step near 0.6 ps. The window is 504 ns to 506.5 ns, the shortest in which a 1 GHz tone is
+resolved. The deck is integrated trapezoidally, because gear at this step damped a growing 120 GHz
+mode in a test circuit by about 100 dB per ns. The old deck held 10 ps steps over its whole 1.5 us
+and could not represent a tone above 50 GHz in its window.
+
+Both quiet figures read about 18 dB higher (tt: -226 dBm and -105 dBV against -244 dBm and
+-123 dBV). The old data read over the new 2.5 ns window gives the same figures, so the move comes
+from the window alone. Every node's largest tone sits in the lowest bin, the remainder of the
+centre taps' slow recovery after the kicks.
+
+Mode pins
+---------
+
+The code pins and trim_en of every plain deck now come through 200 ohm and adaptive_en through
+1 kohm, as in the command benches. The common-mode K minimum moved from 6.79 to 6.76 at tt and from
+2.72 to 2.70 at fast_cold (both near 26 GHz), and no other stability, start-up or DAC figure moved.
