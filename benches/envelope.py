@@ -1,60 +1,129 @@
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from rfbench import F0, LOAD_OHMS, Corner, fixture, rf_pwl  # noqa: E402
+from rfbench import F0, LOAD_OHMS, RF_OPTIONS, RF_STEP, Corner, fixture, rf_source  # noqa: E402
 from trim_search import search  # noqa: E402
 
 from pa60meas import spice  # noqa: E402
 from pa60meas.errors import MeasurementError  # noqa: E402
-from pa60meas.fourier import harmonic, largest_tone, power_dbm  # noqa: E402
-from pa60meas.loopgain import largest, loop_gain, pulse_step, step_settling, whole_period_mean  # noqa: E402
+from pa60meas.fourier import harmonic, power_dbm  # noqa: E402
+from pa60meas.loopgain import fit_step, largest, loop_gain_from_fits, step_settling, whole_period_mean  # noqa: E402
 
 PERIOD = 1 / F0
 RAMP = 100e-12
-HOLD = 2.8e-9
-INJECT_ON = 1.2e-9
-INJECT_OFF = 2.0e-9
-WINDOW_PERIODS = 12
 INJECTED = 40e-6
+WINDOW_PERIODS = 8
+# A drive step that moves vb_out by less than this is not judged, because its 10% band would lie
+# within the wobble that the period average leaves near saturation (up to 0.16 mV rms at fast_cold).
+MIN_STEP = 2e-3
 
-# the first two levels give the step up and the step down, the rest fill in the drive range;
-# -8 dBm in gives about 10 dBm out at tt, within 0.5 dB of saturation
-LEVELS_DBM = [-20, -8, -20, -15, -11]
-STEP_NAMES = {1: "up", 2: "down"}
+# The baseline of each fit is the mean of the lead, without a slope. The tails left by the previous
+# drive change and release decay in 1 ns to 2 ns, and a slope taken from a short lead and carried
+# across 3 ns misread the loop gain by up to its own size after a 1 ns settle.
+FIT = 3e-9
+LEAD = 0.3e-9
+# the step is held two periods past the fit, so the period average at the fit's end sees no release
+PULSE = FIT + 2 * PERIOD
 
 # reference npn emitters, named by their labels in the drawn core
 EMITTERS = ("xdut.xcore.xadaptive_er1", "xdut.xcore.xadaptive_er2")
-COLUMNS = ["src", "rf_out", "vb_out", "emitter1", "emitter2", "iq"]
+COLUMNS = ["src", "rf_out", "vb_out", "emitter1", "emitter2"]
 
 
-def level_start(index):
-    return RAMP + index * (RAMP + HOLD)
+class Segment(NamedTuple):
+    """A drive level in dBm, held for its settle after the ramp and then for the injected step if pulsed."""
+
+    drive: float
+    settle: float
+    pulsed: bool
 
 
-def injection_pwl():
-    """One pulse of injected current in each level, after the bias has settled from the drive step."""
-    points = ["0 0"]
-    for index in range(len(LEVELS_DBM)):
-        t_on = level_start(index) + RAMP + INJECT_ON
-        t_off = level_start(index) + RAMP + INJECT_OFF
-        points += [f"{t_on:.6e} 0", f"{t_on + 10e-12:.6e} {INJECTED:.4g}",
-                   f"{t_off:.6e} {INJECTED:.4g}", f"{t_off + 10e-12:.6e} 0"]
-    return "pwl(" + " ".join(points) + ")"
+# The loop is closed in one transient and open in another. Opening it within a run leaves the
+# detector bases discharging for more than 3 ns, longer than a whole open-loop segment.
+#
+# The release of each step leaves a slow falling tail, which a short settle would read as a fast
+# closed loop. Each closed-loop step therefore follows either a drive change with no release or a
+# rise in drive, whose slow tail rises and outweighs the release's. Open, the drive moves the bias
+# only through the output pair's base current, and the release's fast tail shares the response's
+# time constant, so it costs amplitude rather than rate.
+CLOSED = [
+    Segment(-20, 0.8e-9, False),
+    Segment(-8, 1.2e-9, False),
+    Segment(-20, 1.2e-9, True),
+    Segment(-15, 1.0e-9, True),
+    Segment(-11, 1.0e-9, True),
+    Segment(-8, 1.0e-9, True),
+]
+OPEN = [
+    Segment(-20, 0.6e-9, True),
+    Segment(-15, 0.8e-9, True),
+    Segment(-11, 0.8e-9, True),
+    Segment(-8, 0.8e-9, True),
+]
+# -8 dBm in takes the output into compression (8.5 dBm out at tt, 10.3 dBm at fast_cold)
+DRIVES_DBM = (-20, -15, -11, -8)
+STEPS = {"up": 1, "down": 2}
 
 
-def control(name, step, t_end):
+class Schedule:
+    """Times of the segments of one transient."""
+
+    def __init__(self, segments):
+        self.segments = list(segments)
+        holds = [s.settle + (PULSE if s.pulsed else 0.0) for s in self.segments]
+        self.source, self.t_end, self.starts = rf_source([s.drive for s in self.segments], holds,
+                                                         ramp=RAMP, start=RAMP)
+
+    def t_on(self, index):
+        return self.starts[index] + RAMP + self.segments[index].settle
+
+    def pulse(self, drive):
+        return next(i for i, s in enumerate(self.segments) if s.pulsed and s.drive == drive)
+
+    def injection_pwl(self):
+        points = ["0 0"]
+        for index, segment in enumerate(self.segments):
+            if segment.pulsed:
+                t_on = self.t_on(index)
+                t_off = t_on + PULSE
+                points += [f"{t_on:.6e} 0", f"{t_on + 10e-12:.6e} {INJECTED:.4g}",
+                           f"{t_off:.6e} {INJECTED:.4g}", f"{t_off + 10e-12:.6e} 0"]
+        return "pwl(" + " ".join(points) + ")"
+
+
+def check_segments(closed, opened, steps, drives):
+    for mode, segments in (("closed", closed), ("open", opened)):
+        for index, segment in enumerate(segments):
+            if segment.settle <= 0 or (segment.pulsed and segment.settle < LEAD + PERIOD):
+                raise MeasurementError(f"{mode} segment {index} settles too briefly for its step's lead")
+            if segment.pulsed and segment.drive not in drives:
+                raise MeasurementError(f"{mode} segment {index} pulses at {segment.drive} dBm, which is not measured")
+        for drive in drives:
+            count = sum(s.pulsed and s.drive == drive for s in segments)
+            if count != 1:
+                raise MeasurementError(f"drive {drive} dBm needs one {mode}-loop pulse, not {count}")
+    for name, index in steps.items():
+        if not 0 < index < len(closed):
+            raise MeasurementError(f"the step {name} must lie between two closed-loop segments")
+        if closed[index - 1].pulsed:
+            raise MeasurementError(f"the step {name} must not start on the release of an injected step")
+        rise = closed[index].drive - closed[index - 1].drive
+        if (name == "up") != (rise > 0) or rise == 0:
+            raise MeasurementError(f"the step {name} goes the wrong way")
+
+
+def control(name, t_end):
     """Saves, transient and wrdata of an envelope run, with the columns that read_run expects."""
-    return f""".save v(src) v(rf_out) v(xdut.vb_out) v({EMITTERS[0]}) v({EMITTERS[1]}) l.xdut.xw_out_feed.lw#branch
+    return f""".save v(src) v(rf_out) v(xdut.vb_out) v({EMITTERS[0]}) v({EMITTERS[1]})
 .control
 set num_threads=1
-* with reltol=1e-4 the output pair's self-heating stalls the step near 0 dBm of drive
-option method=gear reltol=1e-3
-tran {step} {t_end:.4e}
+{RF_OPTIONS}
+tran {RF_STEP} {t_end:.4e}
 wrdata {name}.txt v(src) v(rf_out) v(xdut.vb_out) v({EMITTERS[0]}) v({EMITTERS[1]})
-+ l.xdut.xw_out_feed.lw#branch
 .endc
 .end
 """
@@ -62,97 +131,145 @@ wrdata {name}.txt v(src) v(rf_out) v(xdut.vb_out) v({EMITTERS[0]}) v({EMITTERS[1
 
 def read_run(corner, name):
     data = spice.read_wrdata(Path(corner.workdir) / f"{name}.txt", COLUMNS)
-    data["emitter"] = data["emitter1"] + data["emitter2"]
+    data["emitter"] = (data["emitter1"] + data["emitter2"]) / 2
     return data
 
 
-def envelope_deck(corner, code, closed, name):
-    pwl, t_end, _ = rf_pwl(LEVELS_DBM, HOLD, ramp=RAMP, start=RAMP)
-    deck = corner.deck_head("* pa60 adaptive bias: drive steps and injected current at constant drive")
+def envelope_deck(corner, code, schedule, closed, name, title):
+    deck = corner.deck_head(title)
+    deck += fixture(corner, code, closed)
     deck += f"""
-{fixture(corner, code, closed)}
-vsrc src 0 pwl({pwl})
-rsrc src rf_in 50
+{schedule.source}rsrc src rf_in 50
 rload rf_out 0 {LOAD_OHMS}
 
 * small current step into the reference node
-iinject 0 xdut.xcore.ib_output {injection_pwl()}
+iinject 0 xdut.xcore.ib_output {schedule.injection_pwl()}
 
-{control(name, "0.5p", t_end)}"""
+{control(name, schedule.t_end)}"""
     return deck
 
 
-def simulate(corner, code, closed):
-    name = "envelope_closed" if closed else "envelope_open"
-    corner.run(envelope_deck(corner, code, closed, name), name)
-    return read_run(corner, name)
+def simulate(corner, code, schedule, closed, name, title):
+    mode = "closed" if closed else "open"
+    corner.run(envelope_deck(corner, code, schedule, closed, f"{name}_{mode}", f"{title}, loop {mode}"),
+               f"{name}_{mode}")
+    return read_run(corner, f"{name}_{mode}")
 
 
-def level_figures(data, index):
-    """Drive, output power and the emitter's response to the injected pulse in one level."""
+def plain(error):
+    """Reason of a failed measurement, with no equals sign to be read as a figure."""
+    return str(error).replace("=", " is ")
+
+
+def drive_powers(data, t_end):
     t = data["x"]
-    t_on = level_start(index) + RAMP + INJECT_ON
-    t_off = level_start(index) + RAMP + INJECT_OFF
-    t_end = level_start(index) + RAMP + HOLD
-    source, _ = harmonic(t, data["src"], F0, t_on, WINDOW_PERIODS)
-    output, _ = harmonic(t, data["rf_out"], F0, t_on, WINDOW_PERIODS)
-    return {
-        "pin_dbm": power_dbm(source / 2, 50.0),
-        "pout_dbm": power_dbm(output, LOAD_OHMS),
-        "step": pulse_step(t, data["emitter"], t_on, t_off, t_end, WINDOW_PERIODS, PERIOD),
-        "vb_out": whole_period_mean(t, data["vb_out"], t_on, WINDOW_PERIODS, PERIOD),
-        "iq_ma": 1e3 * whole_period_mean(t, data["iq"], t_on, WINDOW_PERIODS, PERIOD),
-    }
+    source, _ = harmonic(t, data["src"], F0, t_end, WINDOW_PERIODS)
+    output, _ = harmonic(t, data["rf_out"], F0, t_end, WINDOW_PERIODS)
+    return power_dbm(source / 2, 50.0), power_dbm(output, LOAD_OHMS)
 
 
-def settling(data, index):
-    """Settling of the period-averaged vb_out after the drive step into a level, from the ramp's midpoint."""
-    t_step = level_start(index) + RAMP / 2
-    t_on = level_start(index) + RAMP + INJECT_ON
-    return step_settling(data["x"], data["vb_out"], t_step, t_on, PERIOD)
+def fit_pulse(data, schedule, drive):
+    return fit_step(data["x"], data["emitter"], schedule.t_on(schedule.pulse(drive)), FIT, PERIOD,
+                    lead=LEAD, drift=False)
 
 
-def spurious_tone(data, index):
-    """Largest tone on rf_out from 30 GHz to 55 GHz at the end of a level, away from the carrier."""
-    t_end = level_start(index) + RAMP + HOLD
-    return largest_tone(data["x"], data["rf_out"], t_end - 0.8e-9, t_end, 30e9, 55e9)
+def describe(fit):
+    return f"{fit['amplitude'] * 1e3:.3f} mV, tau {fit['tau'] * 1e9:.3f} ns, rms {100 * fit['rms']:.2f}%"
 
 
-def main():
-    corner = Corner()
-    code = search(corner)
-
-    closed = simulate(corner, code, closed=True)
-    opened = simulate(corner, code, closed=False)
-
+def loop_gains(runs, drives, name):
+    """Loop gain at each drive from fitted closed and open steps; the largest if every drive has one."""
+    (closed_data, closed_schedule), (open_data, open_schedule) = runs
     gains = {}
-    for index, level in enumerate(LEVELS_DBM):
-        on = level_figures(closed, index)
-        off = level_figures(opened, index)
-        gain = loop_gain(off["step"], on["step"])
-        gains[f"level {index} at {level} dBm"] = gain
-        tone, frequency = spurious_tone(closed, index)
-        print(f"level {index}: {on['pin_dbm']:.2f} dBm in, {on['pout_dbm']:.2f} dBm out,"
-              f" output pair {on['iq_ma']:.3f} mA closed and {off['iq_ma']:.3f} mA open,"
-              f" vb_out {on['vb_out']:.4f} V closed and {off['vb_out']:.4f} V open,"
-              f" emitter step {on['step'] * 1e3:.4f} mV closed and {off['step'] * 1e3:.4f} mV open,"
-              f" loop gain {gain:.4f}, spurious tone on rf_out {tone * 1e3:.1f} mV at {frequency / 1e9:.1f} GHz")
-    worst_level, worst_gain = largest(gains)
-    print(f"largest loop gain at {worst_level}")
-    print(f"loop_gain = {worst_gain:.4f}")
+    for drive in drives:
+        line = f"drive {drive} dBm:"
+        try:
+            pin, pout = drive_powers(closed_data, closed_schedule.t_on(closed_schedule.pulse(drive)))
+            _, pout_open = drive_powers(open_data, open_schedule.t_on(open_schedule.pulse(drive)))
+            line += f" {pin:.2f} dBm in, {pout:.2f} dBm out closed and {pout_open:.2f} dBm open;"
+            closed = fit_pulse(closed_data, closed_schedule, drive)
+            line += f" emitter step closed {describe(closed)};"
+            opened = fit_pulse(open_data, open_schedule, drive)
+            line += f" open {describe(opened)};"
+            gains[f"{drive} dBm"] = loop_gain_from_fits(opened, closed)
+        except MeasurementError as error:
+            print(f"{line} loop gain not measured: {plain(error)}")
+            continue
+        print(f"{line} loop gain {gains[f'{drive} dBm']:.4f}")
+    if len(gains) < len(drives):
+        print(f"{name} not measured: no loop gain at {len(drives) - len(gains)} of {len(drives)} drives")
+        return 0
+    worst_drive, worst_gain = largest(gains)
+    print(f"largest loop gain at {worst_drive}")
+    print(f"{name} = {worst_gain:.4f}")
+    return 1
 
+
+def step_window(schedule, index):
+    """Drive step into a segment, judged from the ramp's midpoint to the end of the segment's settle."""
+    return schedule.starts[index] + RAMP / 2, schedule.starts[index] + RAMP + schedule.segments[index].settle
+
+
+def settling(data, schedule, steps, name, step_name):
+    """Settling of vb_out on each step, and the slowest if every step has one."""
     settles = {}
-    for index, name in STEP_NAMES.items():
-        settles[name] = settling(closed, index)
-        print(f"settle_{name}_ns = {settles[name] * 1e9:.4f}")
+    for step, index in steps.items():
+        t_step, t_last = step_window(schedule, index)
+        figure = step_name.format(step)
+        low, high = schedule.segments[index - 1].drive, schedule.segments[index].drive
+        try:
+            before = whole_period_mean(data["x"], data["vb_out"], t_step - RAMP / 2, WINDOW_PERIODS, PERIOD)
+            after = whole_period_mean(data["x"], data["vb_out"], t_last, WINDOW_PERIODS, PERIOD)
+            print(f"step {step} from {low} to {high} dBm: vb_out from {before:.4f} V to {after:.4f} V,"
+                  f" judged over {(t_last - t_step) * 1e9:.2f} ns")
+            if abs(after - before) < MIN_STEP:
+                raise MeasurementError(f"the step moved vb_out by {abs(after - before) * 1e3:.2f} mV,"
+                                       f" less than {MIN_STEP * 1e3:.0f} mV")
+            settles[step] = step_settling(data["x"], data["vb_out"], t_step, t_last, PERIOD)
+        except MeasurementError as error:
+            print(f"{figure} not measured: {plain(error)}")
+            continue
+        print(f"{figure} = {settles[step] * 1e9:.4f}")
+    if len(settles) < len(steps):
+        print(f"{name} not measured: no settling on {len(steps) - len(settles)} of {len(steps)} steps")
+        return len(settles)
     worst_step, worst_settle = largest(settles)
     print(f"slowest settling on the step {worst_step}")
-    print(f"settle_ns = {worst_settle * 1e9:.4f}")
-    print(f"ngspice and measurement cpu {corner.cpu_seconds:.1f} s")
+    print(f"{name} = {worst_settle * 1e9:.4f}")
+    return len(settles) + 1
+
+
+def run(closed, opened, steps, drives, name, title, figures):
+    """Trim, the closed- and open-loop transients and their figures; the number of figures printed."""
+    check_segments(closed, opened, steps, drives)
+    corner = Corner()
+    code = search(corner)
+    cpu = corner.cpu_seconds
+    print(f"cpu {cpu:.1f} s in the trim search")
+
+    runs = []
+    for segments, mode in ((closed, True), (opened, False)):
+        schedule = Schedule(segments)
+        runs.append((simulate(corner, code, schedule, mode, name, title), schedule))
+        print(f"cpu {corner.cpu_seconds - cpu:.1f} s in the {'closed' if mode else 'open'}-loop transient"
+              f" of {schedule.t_end * 1e9:.2f} ns")
+        cpu = corner.cpu_seconds
+    print(f"cpu {corner.cpu_seconds:.1f} s in all")
+
+    printed = loop_gains(runs, drives, figures["loop_gain"])
+    printed += settling(*runs[0], steps, figures["settling"], figures["step"])
+    return printed
+
+
+def main(closed, opened, steps, drives, name, title, figures):
+    try:
+        printed = run(closed, opened, steps, drives, name, title, figures)
+    except MeasurementError as error:
+        raise SystemExit(f"{name} bench failed: {error}") from None
+    if not printed:
+        raise SystemExit(f"{name} bench measured no figure")
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        raise SystemExit(f"envelope bench failed: {error}") from None
+    main(CLOSED, OPEN, STEPS, DRIVES_DBM, "envelope", "* pa60 adaptive bias: drive steps and injected current",
+         {"loop_gain": "loop_gain", "settling": "settle_ns", "step": "settle_{}_ns"})

@@ -106,31 +106,6 @@ def rf_source(levels_dbm, hold, ramp=100e-12, start=100e-12):
     return lines, starts[-1], list(starts[:-1])
 
 
-def rf_pwl(levels_dbm, hold, ramp=100e-12, start=100e-12, points_per_period=16):
-    """PWL text of a 60 GHz source voltage stepping through available powers.
-
-    Each level is held for its hold (one value for all, or one a level) after
-    a linear envelope ramp, so the deck's time points follow the carrier and
-    no global step is needed. Returns the text, the end time and the end of
-    each hold.
-    """
-    holds, starts = level_starts(len(levels_dbm), hold, ramp, start)
-    amplitudes = [source_amplitude(p) for p in levels_dbm]
-    t_end = starts[-1]
-    dt = 1 / (F0 * points_per_period)
-    times = np.arange(start, t_end + dt / 2, dt)
-    envelope = np.zeros_like(times)
-    previous = 0.0
-    for t0, h, amplitude in zip(starts, holds, amplitudes):
-        rising = (times >= t0) & (times < t0 + ramp)
-        envelope[rising] = previous + (amplitude - previous) * (times[rising] - t0) / ramp
-        envelope[(times >= t0 + ramp) & (times <= t0 + ramp + h + dt / 2)] = amplitude
-        previous = amplitude
-    values = envelope * np.sin(2 * np.pi * F0 * (times - start))
-    pairs = " ".join(f"{t:.6e} {v:.6e}" for t, v in zip(times, values))
-    return f"0 0 {pairs}", t_end, list(starts[1:])
-
-
 def fixture(corner, code, adaptive=True):
     """Supply, code pins, mode pins and the dut, with rf_in and rf_out left to the bench.
 
