@@ -41,18 +41,18 @@ design carries, and the test or run that covers it. Results name the run that pr
      - A diode-connected detector mirror with long channels needs 0.85 ns to 10 ns to settle.
      - serious
      - Mirror channels of 0.2 um or less with a 100 uA standing bleed in both modes.
-     - Detector mirror channels are 0.15 um with the bleed kept in both modes. Envelope bench in the CI run at 48d2374 (extracted core): settling 0.72 ns at slow_cold and 0.42 ns at fast_cold, not measurable at tt and slow_hot, where the loop barely moves vb_out. On the schematic the capacitance on ib_output and vb_out (1.03 pF, a third of it the DAC's output mirror) and the output pair's base current set the time constant; the best change tried (no interstage centre-tap decoupling, RF 4.2 ohm) reached 0.51 ns at tt on the schematic and is not yet in the cells (adaptive bias design notes). Listed in pending.
+     - Detector mirror channels are 0.15 um with the bleed kept in both modes. Envelope bench in the CI run at c9bb704 (extracted core): settling 0.74 ns at tt, 0.70 ns at slow_cold and 0.66 ns at fast_cold, not measurable at slow_hot, where the steps move vb_out by under 2 mV. On the schematic the capacitance on ib_output and vb_out (1.03 pF, a third of it the DAC's output mirror) and the output pair's base current set the time constant; the best change tried (no interstage centre-tap decoupling, RF 4.2 ohm) reached 0.51 ns at tt on the schematic and is not yet in the cells (adaptive bias design notes). Listed in pending.
    * - R6
      - Removing the drive resets the detector whatever the loop gain, so a drive step cannot show T below one.
      - serious
      - Loop gain measured at constant drive by a current step into the reference node, and the compress sweep is run up and
        down.
-     - Envelope bench in the CI run at 48d2374 (extracted core): loop gain 0.02 at slow_cold and 0.11 at fast_cold, no figure at tt and slow_hot (the run stops on the unmeasurable settling). Compress bench: the 1 dB points from below and above differ by 0.00 dB at tt, 0.03 dB at slow_cold, 0.01 dB at slow_hot and 0.09 dB at fast_cold, within the 0.1 dB of the plan, because the extracted loop is weak.
+     - Envelope bench in the CI run at c9bb704 (extracted core), loop gain from fitted time constants (R28): 0.20 at tt, 0.12 at slow_cold, 0.02 at slow_hot, not measurable at fast_cold. Compress bench with the 1 dB points interpolated: from below less from above -0.015 dB at tt, 0.003 dB at slow_cold, -0.005 dB at slow_hot and -0.128 dB at fast_cold, which misses the 0.1 dB project row (pending).
    * - R7
      - Common-mode oscillation leaves rf_out quiet through the balun's centre tap.
      - serious
      - Kicks in both modes, with tones watched on the collectors in both modes, vb_out and the centre taps.
-     - Quiet bench in the CI run at 48d2374 (extracted core): rf_out at most -243 dBm and the largest internal tone at most -118 dBV at every corner. The copy with a raised feed inductance has not been made.
+     - Quiet bench in the CI run at c9bb704 (extracted core), kicked at 500 ns and read over 2.5 ns on 0.6 ps trapezoidal steps: rf_out at most -225 dBm and the largest internal tone at most -100 dBV at every corner. The copy with a raised feed inductance has not been made.
    * - R8
      - Each stage loses about 2.9 dB from tt to slow_hot, so the planned gain falls below 12 dB.
      - serious
@@ -67,7 +67,7 @@ design carries, and the test or run that covers it. Results name the run that pr
      - A global 0.4 ps maximum step makes the system transient take hours.
      - serious
      - No global maximum step, so the RF window is resolved by the source.
-     - System bench analysis time in the CI run at 48d2374 (extracted core): 104 s at tt, 105 s at slow_cold, 150 s at slow_hot, 135 s at fast_cold, within the plan's 2 minutes of CPU only at tt and slow_cold. Its gain at tt (20.75 dB) lies 1.0 dB below the ac bench (21.77 dB).
+     - System bench in the CI run at c9bb704 (extracted core): 59 s to 67 s of CPU at every corner, within the plan's 2 minutes. Its gain at tt (20.75 dB) lies 1.0 dB below the ac bench (21.77 dB).
    * - R11
      - A constant-gm reference squares the rppd spread.
      - minor
@@ -84,7 +84,7 @@ design carries, and the test or run that covers it. Results name the run that pr
      - serious
      - Four detector instances a side, two reference instances with scaled ballast, nominal T at most 0.55,
        mismatch rows on the envelope bench.
-     - Four degenerated detector instances a side and two reference instances. The envelope_samples bench was reworked so that every sample gives a figure: drives of -26, -24 and -22 dBm around the nominal peak of the loop gain at fast_cold, steps from -36 dBm up to -20 dBm and down to -24 dBm. On the schematic all 20 samples at fast_cold measured: loop gain 0.28 to 0.45 (met), settling 0.49 to 0.75 ns (19 samples above 0.5 ns). In the CI run at 48d2374 (extracted core): all 20 samples measured, loop gain 0.16 to 0.21 (met) and settling 0.69 to 0.72 ns (every sample missed). Outside CI the adaptive bench on the samples of lowest and highest loop gain (17 and 8) gave 1.27 dB and 1.22 dB at fast_cold (adaptive bias notes). Listed in pending where missed.
+     - Four degenerated detector instances a side and two reference instances. The envelope_samples bench was reworked so that every sample gives a figure: drives of -26, -24 and -22 dBm around the nominal peak of the loop gain at fast_cold, steps from -36 dBm up to -20 dBm and down to -24 dBm. On the schematic all 20 samples at fast_cold measured: loop gain 0.28 to 0.45 (met), settling 0.49 to 0.75 ns (19 samples above 0.5 ns). In the CI run at c9bb704 (extracted core), with the loop gain from fitted time constants: all 20 samples measured, loop gain 0.10 to 0.25 (met) and settling 0.69 to 0.72 ns (every sample missed). Outside CI the adaptive bench on the samples of lowest and highest loop gain (17 and 8) gave 1.27 dB and 1.22 dB at fast_cold (adaptive bias notes). Listed in pending where missed.
    * - R14
      - Four leaves drawn apart leave their wiring without DRC, LVS or extraction.
      - serious
@@ -114,7 +114,7 @@ design carries, and the test or run that covers it. Results name the run that pr
      - Twenty full envelope samples and extraction push CI past 30 minutes.
      - serious
      - A short one-transient envelope_samples bench, while the full sweep stays at the nominal corners.
-     - The envelope_samples bench is one transient a sample, about 2.7 CPU minutes on the schematic and 5.5 on the extracted core (one sample took 24), against the plan's 1.5. Every transient costs 1.7 to 3.1 times as much on the extracted core (README, run time). The CI run at 48d2374 took 69 min 23 s of wall time on 8 cores (480 CPU minutes), above the 60-minute ceiling; envelope_samples alone took about 140 CPU minutes. A cheaper loop-gain method for the samples is still needed.
+     - The envelope_samples bench is one transient a sample, about 2.7 CPU minutes on the schematic and 5.5 on the extracted core (one sample took 24), against the plan's 1.5. Every transient costs 1.7 to 3.1 times as much on the extracted core (README, run time). The CI run at 48d2374 took 69 min 23 s of wall time on 8 cores (480 CPU minutes). After R26 and R28 the bench runs two transients a sample with six 3 ns fits, and cost 204 s to 267 s a sample (77.7 CPU minutes) in the CI run at c9bb704, against a budget of 50.
    * - S1
      - Detector mismatch with two instances and nominal T = 0.7 gives T = 0.87 at +2 sigma and settling near
        0.8 ns, and no row samples it.
@@ -141,3 +141,83 @@ design carries, and the test or run that covers it. Results name the run that pr
      - Not fixed. A larger coupling capacitor loads the collectors, and retuned coils did not move the 1 dB point.
        The coupling capacitors must move beside the detector, so that the long line runs on the collector side.
      - Compress and adaptive benches in the CI run at 48d2374 (extracted core): OP1dB 1.10 dBm at tt, adaptive gain 0.55 dB. Seven attempts on the extracted core in the output compression notes. Listed in pending.
+   * - R20
+     - The stability rows pass only because the extraction carries no inductance. With 27 pH to 31 pH of crossed
+       neutralization line in series with each capacitor, differential K falls to 0.02 at tt and -2.84 at slow_hot.
+     - serious
+     - Every RF bench of the extracted core inserts 1 pH per um of each drawn line, with its loss at Q = 15, in series
+       with every neutralization capacitor, and the stage gets the damping or the shorter crossing that keeps K above 1.
+     - Open. Not built: listed in pending as neutralization_inductance.
+   * - R21
+     - The detector's base nets carry 28 fF of routing against 24 fF coupling capacitors, which halves its drive.
+     - serious
+     - Coupling capacitors at the detector's bases, with the collector sense lines carrying the distance.
+     - Open. Same case as D2, listed in pending under op1db and adaptive_gain.
+   * - R22
+     - The detector's strength follows the supply and the rppd corner.
+     - serious
+     - Detector idle bias from a copy of the trimmed reference current, and a mirror that holds its ratio within 5%
+       from 1.14 V to 1.26 V.
+     - Open. Not built.
+   * - R23
+     - A collector detector follows the output power, while the lift needed follows the base swing, which is 2.5 times
+       larger at slow_cold.
+     - serious
+     - A loop-open run of the detector current at a fixed collector swing sets the strength where the lift is needed.
+     - Open. Not built.
+   * - R24
+     - The tanks were tuned for the schematic, and the extracted core peaks at 54.5 GHz.
+     - minor
+     - Coils retuned on the extracted core with the line inductance.
+     - Open. Not built.
+   * - R25
+     - One unmeasurable figure voided the other figures of the same envelope run, so the loop gain printed nothing at
+       tt and slow_hot.
+     - serious
+     - Each figure of the envelope and envelope_samples benches comes from its own measurement. One that cannot be
+       measured is left out with its reason printed, and fails its own row alone.
+     - Envelope bench in the CI run at c9bb704: bias_loop_gain printed 0.20, 0.12 and 0.02 at tt, slow_cold and slow_hot, where the settling could not be judged at slow_hot, and settling printed 0.66 ns at fast_cold, where the loop gain could not be measured. Each missing figure fails its own row (pending).
+   * - R26
+     - The whole CI took 480 CPU minutes and 69 minutes of wall time on 8 cores, which a 2-core machine cannot finish
+       within CI's two hours.
+     - serious
+     - Each transient fitted to its figure (bench run time notes), with the budget table written first, and no corner,
+       sample, row or fault dropped.
+     - CI run at c9bb704 on a clean clone: 24 min 0 s of wall time on 8 cores and 174 CPU minutes, against 477 before and the aim of 160, which is missed by 14 minutes (README, run time, with the cost of each bench at each corner). envelope_samples takes 77.7 of them.
+   * - R27
+     - The DAC range does not cover the 60-sample untrimmed spread (codes 1 to 30 needed, 2 to 29 available).
+     - serious
+     - A larger LSB, about 2.2% of target, or a narrower spread, then I_base re-centred.
+     - Open. Listed in pending as dac_range.
+   * - R28
+     - The loop gain came from means 0.8 ns into a current pulse, so a first-order loop of T = 0.8 read 0.52 to 0.61 and
+       one of T = 1.0 read 0.53, and neither loop-gain row could fail. The compress bench's up/down difference was
+       judged by no row.
+     - serious
+     - T = 1 - r_closed / r_open from first-order fits of the open- and closed-loop responses to a current step held
+       3 ns or more. A project row holds the up/down difference of the 1 dB point within 0.1 dB at every corner.
+     - Unit tests: synthetic first-order loops of T = 0.5, 0.8 and 0.95 read within 0.03, loops of T = 1.0 and 1.2 read 1.0 and 1.2, a closed response against the open one and a ringing response fail. CI run at c9bb704: loop gain 0.02 to 0.20 at three corners and 0.10 to 0.25 over 20 samples, and the up/down row printed at every corner (-0.128 dB at fast_cold, missed). The copy with the detector mirror tripled has not been run.
+   * - R29
+     - Detector bias and mirror fixes move the corner ratio of the loop's strength by at most 1.4 of the 2.2 needed.
+     - serious
+     - A loop-open run of the detector current at a fixed swing, with both slow corners at least 1.15 times fast_cold,
+       or a term that tracks the HBT corner.
+     - Open. Not built.
+   * - R30
+     - vb_out's own pole (about 150 ohm on 1 pF) takes 0.42 ns to 0.58 ns to settle open-loop, which the settling
+       budget left out.
+     - serious
+     - Open-loop settling of vb_out within 0.15 ns, with the capacitance that mission mode does not need taken off.
+     - Open. The fitted open-loop time constants of the envelope bench give the present figure (bench run time notes).
+   * - R31
+     - Line inductance in the stability benches alone would judge stability and compression on two circuits.
+     - serious
+     - One unit-tested insertion applied by every RF bench of the extracted core, with lengths from the layout script.
+     - Open. Not built: listed in pending as neutralization_inductance.
+   * - R32
+     - A fault on a row that misses cannot be counted, and windows alone cannot bring CI to its budget.
+     - serious
+     - The detector fault aims at a short project row that the unfaulted core passes. The budget table comes before any
+       window change, and the 1.26 V drive run solves for the peak voltage alone.
+     - The budget table and the measured cost of each bench are in the README, and the drive bench's run at 1.26 V
+       solves only for the peak voltage. The detector fault is not built (pending as fault_detector_dump).

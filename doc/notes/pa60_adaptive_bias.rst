@@ -74,7 +74,8 @@ reference emitters stayed at their open-loop level through the next 8 ns, becaus
 recharges through its long rppd feed (222 um by 0.5 um) into the two Nx = 10 diodes. Opening is
 fast, since the enable NMOS discharges the bias, but the detector bases follow through their rppd
 feeds (19.3 um by 0.5 um), and the reference emitters took about 1.5 ns to settle within about
-0.5 mV. The bench therefore runs the closed loop first and waits 1.5 ns after opening it.
+0.5 mV. With 3 ns fits even that was too short (next section), so both envelope benches now run the
+closed and the open loop in two transients.
 
 Time step near saturation
 -------------------------
@@ -137,7 +138,9 @@ Three settings of the deck were checked against longer or finer runs at nominal 
 
 - A 1 ps step lost 0.8 dB of gain against 0.5 ps and read the loop gain at -24 dBm 0.07 low.
   A 0.25 ps step moved the output by under 0.1 dB and the loop gain by up to 0.04 (at -22 dBm),
-  at 1.7 times the CPU time, so the bench runs at 0.5 ps.
+  at 1.7 times the CPU time, so the bench ran at 0.5 ps with gear integration. It now runs at 1 ps
+  with trapezoidal integration (bench run time notes), which damps the tanks less than gear at
+  0.5 ps.
 - With the loop closed the reference emitters keep rising for about 1 ns after the pulse starts
   and decay as slowly after it ends. Open, they settle within 0.6 ns. A 0.6 ns pulse read the loop
   gain at -24 dBm as 0.28 against 0.37 with 1.5 ns, so the closed-loop pulses last 1.2 ns with
@@ -291,3 +294,31 @@ envelope_samples bench (code 8 at 7.995 mA and code 6 at 7.695 mA), so the dies 
 Both stay below the plan's 3 dB and the specification's 2 dB, which the specification sets at tt
 only. The command exits non-zero because the records configuration's own row (at least 2 dB) is
 missed.
+
+Loop gain from fitted time constants
+------------------------------------
+
+A closed loop of gain T answers a current step with the open-loop time constant stretched by
+1/(1 - T), so at T = 0.8 it has moved only two thirds of its way after 1 ns. The loop gain read from
+means 0.8 ns into a 1.2 ns pulse therefore stayed near 0.55 whatever the loop, and the rows could
+not fail. The envelope benches now hold the 40 uA step into ib_output for 3 ns at each drive, once
+with the loop closed and once open, fit each period-averaged emitter response with a first-order
+step from the mean of the 0.3 ns before it, and read T = 1 - r_closed / r_open from the two rates.
+A fit whose rms residual exceeds 5% of its amplitude is refused, and a loop that holds or grows
+reads 1 or more. Synthetic loops of T = 0.5, 0.8 and 0.95 read within 0.03 in the unit tests.
+
+Opening the loop within the run left the reference emitters still moving after 3 ns, so the open
+fits come from a second transient that starts open. A slope fitted to the short lead and carried
+across 3 ns swung the loop gain at -22 dBm from -0.32 to 0.07 as the settle before the step went
+from 1.0 ns to 3.0 ns, so the baseline is the lead's mean alone. Each closed-loop step follows either
+a drive change with no release or a rise in drive, because the slow falling tail of a release read
+the closed loop as fast and T low.
+
+At fast_cold and -8 dBm of drive the open-loop response is not first order on trapezoidal steps
+(rms residual 15% of its amplitude at 1 ps and 7.4% at 0.5 ps, against 2.7% with gear at 0.5 ps),
+and rf_out carries a 40 GHz tone of about 1 mV at that drive under either method. The fit refuses it,
+so the envelope bench prints no loop gain at fast_cold (pending). Its fits at tt read T from -0.02 at
+-20 dBm to 0.20 at -11 dBm, with open-loop time constants of 0.22 ns to 0.24 ns and closed ones of
+0.24 ns to 0.31 ns. At tt and -11 dBm a slower part of the closed response was still rising by
+0.2 mV/ns at the end of the 3 ns, which a first-order fit leaves out within its 5% residual, so the
+fitted T may read low where a second pole carries part of the loop's gain.
