@@ -177,6 +177,17 @@ def describe(fit):
     return f"{fit['amplitude'] * 1e3:.3f} mV, tau {fit['tau'] * 1e9:.3f} ns, rms {100 * fit['rms']:.2f}%"
 
 
+def print_largest(values, wanted, name, missing, where, scale=1.0):
+    """Print the largest value as figure name if all wanted values were measured; 1 if printed, else 0."""
+    if len(values) < wanted:
+        print(f"{name} not measured: " + missing.format(wanted - len(values), wanted))
+        return 0
+    key, value = largest(values)
+    print(where.format(key))
+    print(f"{name} = {value * scale:.4f}")
+    return 1
+
+
 def loop_gains(runs, drives, name):
     """Loop gain at each drive from fitted closed and open steps; the largest if every drive has one."""
     (closed_data, closed_schedule), (open_data, open_schedule) = runs
@@ -196,13 +207,7 @@ def loop_gains(runs, drives, name):
             print(f"{line} loop gain not measured: {plain(error)}")
             continue
         print(f"{line} loop gain {gains[f'{drive} dBm']:.4f}")
-    if len(gains) < len(drives):
-        print(f"{name} not measured: no loop gain at {len(drives) - len(gains)} of {len(drives)} drives")
-        return 0
-    worst_drive, worst_gain = largest(gains)
-    print(f"largest loop gain at {worst_drive}")
-    print(f"{name} = {worst_gain:.4f}")
-    return 1
+    return print_largest(gains, len(drives), name, "no loop gain at {} of {} drives", "largest loop gain at {}")
 
 
 def step_window(schedule, index):
@@ -230,13 +235,8 @@ def settling(data, schedule, steps, name, step_name):
             print(f"{figure} not measured: {plain(error)}")
             continue
         print(f"{figure} = {settles[step] * 1e9:.4f}")
-    if len(settles) < len(steps):
-        print(f"{name} not measured: no settling on {len(steps) - len(settles)} of {len(steps)} steps")
-        return len(settles)
-    worst_step, worst_settle = largest(settles)
-    print(f"slowest settling on the step {worst_step}")
-    print(f"{name} = {worst_settle * 1e9:.4f}")
-    return len(settles) + 1
+    return len(settles) + print_largest(settles, len(steps), name, "no settling on {} of {} steps",
+                                        "slowest settling on the step {}", scale=1e9)
 
 
 def run(closed, opened, steps, drives, name, title, figures):
