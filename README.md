@@ -56,7 +56,7 @@ The loop gain comes from first-order fits of the reference emitters' response to
 
 The main figure is missed. On the extracted core the detector's base nets carry 28 fF of routing capacitance against their 24 fF coupling capacitors, which halves the detector's drive, so the adaptive loop adds only 0.51 dB to the 1 dB point at tt, against 8.70 dB on the schematic. Seven attempts on the extracted core and the detector trials on the schematic are recorded in the output compression notes.
 
-The verdicts of that run were SIGNOFF OPEN for `signoff/pa60.toml`, every failure on the pending list, and SIGNOFF PASS for `signoff/pa60_core.toml`: zero DRC errors, an LVS match and core_gain at every corner. Both planted circuit faults of the amplifier's configuration were caught (neutralization tied to the own collector, on differential mu; the logic deciding two clocks early, on the logic testbench), and the missing emitter-return via failed the core's LVS. Only documents and the wording of pending reasons changed after that run.
+The verdicts of that run were SIGNOFF OPEN for `signoff/pa60.toml`, every failure on the pending list, and SIGNOFF PASS for `signoff/pa60_core.toml`: zero DRC errors, an LVS match and core_gain at every corner. Both planted circuit faults of the amplifier's configuration were caught (neutralization tied to the own collector, on differential mu; the logic deciding two clocks early, on the logic testbench), and the missing emitter-return via failed the core's LVS. After that run only documents and the wording of pending reasons changed, and one helper of the envelope bench was merged from two copies. The merged code's measurement, rerun on that run's envelope data at tt, slow_hot and fast_cold, printed the same lines. The whole CI was not run again after it.
 
 ![pa60_core layout](doc/pa60_core.png)
 
