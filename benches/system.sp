@@ -24,10 +24,21 @@ vstart start_src 0 pwl(0 0 260n 0 262n {vdd})
 rstart start_src trim_start 50
 chigh trim_high 0 50f
 
+* fuse inputs held low, so the search alone drives the code
+vfuse fuse_src 0 0
+rfuse_valid fuse_src fuse_valid 50
+rfuse0 fuse_src fuse_code0 50
+rfuse1 fuse_src fuse_code1 50
+rfuse2 fuse_src fuse_code2 50
+rfuse3 fuse_src fuse_code3 50
+rfuse4 fuse_src fuse_code4 50
+
 * trim logic in icarus
 * one threshold, so a clock edge never passes through x
-alevels [clk rst_n trim_start trim_high] [d_clk d_rst_n d_start d_high] levels_in
-alogic [d_clk d_rst_n d_start d_high] [d_code4 d_code3 d_code2 d_code1 d_code0 d_en d_done d_range] trim_logic
+alevels [clk rst_n trim_start trim_high fuse_valid fuse_code4 fuse_code3 fuse_code2 fuse_code1 fuse_code0]
++ [d_clk d_rst_n d_start d_high d_fuse_valid d_fuse4 d_fuse3 d_fuse2 d_fuse1 d_fuse0] levels_in
+alogic [d_clk d_rst_n d_start d_high d_fuse_valid d_fuse4 d_fuse3 d_fuse2 d_fuse1 d_fuse0]
++ [d_code4 d_code3 d_code2 d_code1 d_code0 d_en d_done d_range] trim_logic
 adrive [d_code4 d_code3 d_code2 d_code1 d_code0 d_en d_done d_range]
 + [drive4 drive3 drive2 drive1 drive0 drive_en trim_done trim_range] levels_out
 .model levels_in adc_bridge in_low=0.6 in_high=0.6

@@ -16,7 +16,7 @@ TRIM_TEMP = 27
 TRIM_VDD = 1.2
 TRIM_REF = 4.04e-3
 # Switching the MSB leaves a tail of about 30 ns on the DAC current, so the trial at code 8 after
-# code 16 can take 180 ns to decide. A 90 ns clock ended a fast_cold sample one code low.
+# code 16 took up to 178 ns to decide on the extracted core. A 90 ns clock ended a fast_cold sample one code low.
 CLOCK_PERIOD = 100e-9
 CLOCK_DELAY = 10e-9
 T_RESET = 60e-9
@@ -72,10 +72,21 @@ vstart start_src 0 pwl(0 0 {T_START:.4g} 0 {T_START + 2e-9:.4g} {{vdd}})
 rstart start_src trim_start 50
 chigh trim_high 0 50f
 
+* fuse inputs held low, so the search alone drives the code
+vfuse fuse_src 0 0
+rfuse_valid fuse_src fuse_valid 50
+rfuse0 fuse_src fuse_code0 50
+rfuse1 fuse_src fuse_code1 50
+rfuse2 fuse_src fuse_code2 50
+rfuse3 fuse_src fuse_code3 50
+rfuse4 fuse_src fuse_code4 50
+
 * logic
 * one threshold, so a clock edge never passes through x (that would count as two rising edges)
-alevels [clk rst_n trim_start trim_high] [d_clk d_rst_n d_start d_high] levels_in
-alogic [d_clk d_rst_n d_start d_high] [d_code4 d_code3 d_code2 d_code1 d_code0 d_en d_done d_range] trim_logic
+alevels [clk rst_n trim_start trim_high fuse_valid fuse_code4 fuse_code3 fuse_code2 fuse_code1 fuse_code0]
++ [d_clk d_rst_n d_start d_high d_fuse_valid d_fuse4 d_fuse3 d_fuse2 d_fuse1 d_fuse0] levels_in
+alogic [d_clk d_rst_n d_start d_high d_fuse_valid d_fuse4 d_fuse3 d_fuse2 d_fuse1 d_fuse0]
++ [d_code4 d_code3 d_code2 d_code1 d_code0 d_en d_done d_range] trim_logic
 adrive [d_code4 d_code3 d_code2 d_code1 d_code0 d_en d_done d_range]
 + [drive4 drive3 drive2 drive1 drive0 drive_en trim_done trim_range] levels_out
 .model levels_in adc_bridge in_low=0.6 in_high=0.6

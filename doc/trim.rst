@@ -70,19 +70,58 @@ Production trim runs at 27 C and 1.2 V with no RF input.
 Logic
 -----
 
-========== ========= ==============================================================
-port       direction description
-========== ========= ==============================================================
-clk        input     tester clock (10 MHz in the benches)
-rst_n      input     asynchronous reset, active low; code returns to 16
-trim_start input     a synchronized rising edge starts a search; ignored during one
-trim_high  input     comparator result, through a two-flop synchronizer
-code[4:0]  output    DAC code
-trim_en    output    high during the search
-trim_done  output    high from the end of a search until the next start or reset
-trim_range output    the search ended at code 0 or 31
-========== ========= ==============================================================
+============== ========= ================================================================
+port           direction description
+============== ========= ================================================================
+clk            input     tester clock (10 MHz in the benches), also needed in mission mode
+rst_n          input     asynchronous reset, active low
+trim_start     input     a synchronized rising edge starts a search
+trim_high      input     comparator result, through a two-flop synchronizer
+fuse_valid     input     the fuses hold a code, through a two-flop synchronizer
+fuse_code[4:0] input     fused DAC code, read while fuse_valid is high and no search runs
+code[4:0]      output    DAC code
+trim_en        output    high during the search
+trim_done      output    high from the end of a search until the next start or reset
+trim_range     output    the search ended at code 0 or 31
+============== ========= ================================================================
 
 Each bit takes four clocks: the trial code is applied, two clocks let the DAC, the bias node and
 the comparator settle, and the decision is taken on the value that the synchronizer captured two
 clocks after the code change.
+
+The comparator must therefore settle within 200 ns of a code change. The extracted core took up
+to 178 ns (trial of code 8 after code 16 at fast_cold). The testbench gives every trial a latency
+from 130 ns to 190 ns out of a fixed-seed sequence, 190 ns on that trial, and holds trim_high
+unknown until it has passed.
+
+States and code source
+~~~~~~~~~~~~~~~~~~~~~~
+
+The logic is either idle or searching, and the code pins are a register that is loaded as follows:
+
+============================== ================================================================
+state                          code[4:0]
+============================== ================================================================
+reset (rst_n low)              16, with trim_en, trim_done and trim_range low
+searching (trim_en high)       trial codes, starting at 16
+idle, fuse_valid high          fuse_code, first loaded on the third clock after fuse_valid rises
+idle, fuse_valid low           held (the searched code, the last fused code, or 16)
+============================== ================================================================
+
+A search starts three clocks after trim_start rises and runs for 24 clocks, with trim_en high.
+Only a rising edge starts one, so a trim_start held high starts exactly one search, and the next
+search needs trim_start low and then high again. A rising edge during a search is ignored, and
+trim_start still high when the search ends does not start another. A pulse shorter than a clock
+starts one complete search if a rising clock edge samples it high, and nothing otherwise. The
+start flops reset high, so a trim_start held high through reset starts nothing.
+
+rst_n low ends a search at once and returns every output to its reset value. The next rising edge
+of trim_start then runs a complete search.
+
+In mission mode fuse_valid is high, trim_start is low and the pins carry the fused code. A search
+overrides the fuse until trim_done. When the search ends with fuse_valid high, the fused code
+replaces the searched code on the clock on which trim_done rises, whether fuse_valid was high at
+the start or rose during the search, while trim_range still reports the search. With fuse_valid
+low the searched code stays on the pins until fuse_valid rises, and when fuse_valid falls the last
+code is held. fuse_code is not synchronized, so it must be stable while fuse_valid is high and for
+two clocks after it falls.
