@@ -54,6 +54,12 @@ test: unit signoff
 system: all
 	signoff sim signoff/pa60.toml system --corner tt
 
+# the trim logic through the stock OpenROAD flow, in build/flow
+flow:
+	python3 benches/flow.py
+
+.PHONY: flow
+
 TRIM60_JOBS ?= 2
 TRIM60 := signoff sim signoff/pa60.toml trim --corner tt,slow_cold,fast_cold --samples 60 -j $(TRIM60_JOBS) --out build/trim60
 
@@ -80,4 +86,8 @@ ADAPTIVE_SEEDS ?= 1,2
 adaptive_seeds: all
 	signoff sim records/pa60_records.toml adaptive --samples 2 -D seeds=$(ADAPTIVE_SEEDS) -j 2 --out build/records/adaptive
 
-.PHONY: all netlists logic layout unit signoff test system trim60 crossings adaptive_seeds
+# self-heating error of the short RF windows: one 30 ns hold at 6 dBm out at tt
+thermal_window: all
+	signoff sim records/pa60_records.toml thermal --corner tt --out build/records/thermal
+
+.PHONY: all netlists logic layout unit signoff test system trim60 crossings adaptive_seeds thermal_window
