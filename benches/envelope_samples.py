@@ -7,12 +7,12 @@ from envelope import Segment, main  # noqa: E402
 
 # At fast_cold vb_out moves by only a few millivolts from -20 to -8 dBm, less than its own thermal
 # creep, so the 10% settling of that step is not defined. The steps therefore go from -36 dBm, where
-# the loop is near idle, up to -20 dBm and down to -24 dBm, near the drive of highest loop gain.
-# As in the envelope bench, no closed-loop step follows a release and a fall in drive together.
+# the loop is near idle, up to -20 dBm and down to -26 dBm, the lowest of the three drives.
+# The step down is judged over the settle before that drive's injected step, so it needs no segment
+# of its own. As in the envelope bench, no closed-loop step follows a release and a fall in drive together.
 CLOSED = [
     Segment(-36, 0.5e-9, False),
     Segment(-20, 1.2e-9, False),
-    Segment(-24, 1.0e-9, False),
     Segment(-26, 1.0e-9, True),
     Segment(-24, 1.0e-9, True),
     Segment(-22, 1.0e-9, True),
