@@ -1,0 +1,140 @@
+"""Writes the datasheet's table of rows (doc/datasheet_rows.rst) from a whole run of signoff/pa60.toml."""
+import argparse
+import csv
+import re
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "slow_cold", "slow_hot", "fast_cold")
+CONFIGS = (ROOT / "signoff" / "pa60.limits.toml", ROOT / "signoff" / "pa60.toml")
+
+
+def read_rows(paths=CONFIGS):
+    """Spec rows in file order: name to its figure, limits, unit and stretch flag."""
+    rows = {}
+    for path in paths:
+        for spec in tomllib.loads(Path(path).read_text()).get("spec", []):
+            rows[spec["name"]] = {key: spec.get(key) for key in ("figure", "min", "max", "unit", "stretch")}
+    return rows
+
+
+def read_logs(run, figure):
+    """Values of bench.name from the command logs of a run, for a row that signoff left without values.
+
+    signoff lists no value of a row when one of its runs printed none, so the corners that did print
+    are read from their logs.
+    """
+    bench, name = figure.split(".", 1)
+    values = {}
+    pattern = re.compile(rf"^{re.escape(name)} = (\S+)$", re.MULTILINE)
+    for log in sorted((Path(run) / bench).glob("*/command.log")):
+        corner = log.parent.name.split("_temp_")[0].split("_vdd_")[0].split("_sample_")[0]
+        if corner not in CORNERS:
+            continue
+        for text in pattern.findall(log.read_text(errors="replace")):
+            try:
+                values.setdefault(corner, []).append(float(text))
+            except ValueError:
+                raise ValueError(f"unreadable {figure} {text!r} in {log}") from None
+    return values
+
+
+def read_values(path):
+    """Values by row and corner, from signoff's values.csv."""
+    values = {}
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise ValueError(f"{path} has no row, where and value columns")
+        for line in reader:
+            corner = line["where"].split()[0] if line["where"] else ""
+            if corner not in CORNERS:
+                raise ValueError(f"unknown corner in {line['where']!r} of row {line['row']}")
+            try:
+                value = float(line["value"])
+            except (TypeError, ValueError):
+                raise ValueError(f"unreadable value {line['value']!r} of row {line['row']}") from None
+            values.setdefault(line["row"], {}).setdefault(corner, []).append(value)
+    return values
+
+
+def read_pending(path):
+    keys = set()
+    for line in Path(path).read_text().splitlines():
+        match = re.match(r"pa60:spec:(\S+)", line)
+        if match:
+            keys.add(match.group(1))
+    return keys
+
+
+def limit_text(row):
+    low, high = row["min"], row["max"]
+    if low is not None and high is not None:
+        return f"{low:g} to {high:g}"
+    if low is not None:
+        return f"at least {low:g}"
+    if high is not None:
+        return f"at most {high:g}"
+    return "reported"
+
+
+def within(row, value):
+    return (row["min"] is None or value >= row["min"]) and (row["max"] is None or value <= row["max"])
+
+
+def corner_text(values):
+    if not values:
+        return ""
+    low, high = min(values), max(values)
+    return f"{low:.4g}" if low == high else f"{low:.4g} to {high:.4g}"
+
+
+def status(row, name, found, pending, complete):
+    every = [value for corner in found.values() for value in corner]
+    if row["min"] is None and row["max"] is None:
+        return "reported"
+    if row["stretch"]:
+        return "stretch, " + ("met" if every and all(within(row, v) for v in every) else "not met")
+    if not every:
+        return "no figure, pending" if name in pending else "no figure"
+    met = complete and all(within(row, value) for value in every)
+    if met:
+        return "met"
+    word = "missed" if not all(within(row, value) for value in every) else "incomplete"
+    return f"{word}, pending" if name in pending else word
+
+
+def render(rows, values, pending, label, run):
+    header = ["row", "unit", "limit", *CORNERS, "status"]
+    body = []
+    for name, row in rows.items():
+        found, complete = values.get(name, {}), name in values
+        if not found:
+            found = read_logs(run, row["figure"])
+        body.append([name, row["unit"] or "", limit_text(row)] + [corner_text(found.get(c, [])) for c in CORNERS]
+                    + [status(row, name, found, pending, complete)])
+    widths = [max(len(line[column]) for line in [header] + body) for column in range(len(header))]
+    rule = " ".join("=" * width for width in widths)
+    lines = [rule, " ".join(cell.ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
+    lines += [" ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip() for line in body]
+    lines.append(rule)
+    note = (f".. generated by doc/datasheet_table.py from {label}; rerun it rather than editing this file\n\n")
+    return note + "\n".join(lines) + "\n"
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("values", type=Path, help="values.csv of a whole run of signoff/pa60.toml")
+    parser.add_argument("out", type=Path)
+    parser.add_argument("--label", required=True, help="the run, named in the generated file")
+    args = parser.parse_args()
+    rows = read_rows()
+    text = render(rows, read_values(args.values), read_pending(ROOT / "signoff" / "pending"), args.label,
+                  args.values.parent)
+    args.out.write_text(text)
+    print(f"wrote {args.out}")
+
+
+if __name__ == "__main__":
+    main()
