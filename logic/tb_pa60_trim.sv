@@ -208,6 +208,27 @@ module tb_pa60_trim;
             last_result = target;
     endtask
 
+    task automatic reset_midway(input int target, input logic hold_start, input string label);
+        die_gain = target_gain(target);
+        repeat (3) @(negedge clk);
+        if (hold_start) begin
+            trim_start = 1'b1;
+            repeat (15) @(negedge clk);
+            #70 rst_n = 1'b0;
+        end else begin
+            pulse_start(3);
+            repeat (12) @(negedge clk);
+            #30 rst_n = 1'b0;
+        end
+        #1 check_reset_state(label);
+        repeat (2) @(negedge clk);
+        rst_n = 1'b1;
+        check_idle(10, {"after ", label});
+        check_reset_state({"after ", label});
+        trim_start = 1'b0;
+        run_search(target_gain(target), 1'b0, {"search after ", label});
+    endtask
+
     initial begin
         trim_high = 1'bx;
         repeat (3) @(negedge clk);
@@ -259,32 +280,9 @@ module tb_pa60_trim;
         glitch_start(22, 48.0, 1.0);
         glitch_start(25, 10.0, 80.0);
 
-        // reset in the middle of a search, trim_start low
-        die_gain = target_gain(20);
-        repeat (3) @(negedge clk);
-        pulse_start(3);
-        repeat (12) @(negedge clk);
-        #30 rst_n = 1'b0;
-        #1 check_reset_state("reset midway");
-        repeat (2) @(negedge clk);
-        rst_n = 1'b1;
-        check_idle(10, "after reset midway");
-        check_reset_state("after reset midway");
-        run_search(target_gain(20), 1'b0, "search after reset midway");
-
-        // reset in the middle of a search, trim_start high through it
-        die_gain = target_gain(9);
-        repeat (3) @(negedge clk);
-        trim_start = 1'b1;
-        repeat (15) @(negedge clk);
-        #70 rst_n = 1'b0;
-        #1 check_reset_state("reset midway, trim_start high");
-        repeat (2) @(negedge clk);
-        rst_n = 1'b1;
-        check_idle(10, "after reset midway, trim_start high");
-        check_reset_state("after reset midway, trim_start high");
-        trim_start = 1'b0;
-        run_search(target_gain(9), 1'b0, "search after reset midway, trim_start high");
+        // reset in the middle of a search, with trim_start low and held high through it
+        reset_midway(20, 1'b0, "reset midway");
+        reset_midway(9, 1'b1, "reset midway, trim_start high");
 
         // searched code held until the fuse is valid
         fuse_code = 5'd3;
