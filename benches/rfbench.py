@@ -125,10 +125,13 @@ xdut rf_in rf_out vcc 0 code0 code1 code2 code3 code4 adaptive_en trim_en trim_r
 """
 
 
-def rf_deck(corner, code, levels_dbm, hold, adaptive=True, nodes=(), step=COMPRESSION_STEP):
+def rf_deck(corner, code, levels_dbm, hold, adaptive=True, nodes=(), step=COMPRESSION_STEP, vectors=None,
+            name="rf", title="* pa60 rf transient"):
+    """Deck of one transient through the input levels, saving vectors (by default the source, the output,
+    the supply current and the nodes) into name.txt."""
     source, t_end, starts = rf_source(levels_dbm, hold)
-    saves = ["v(src)", "v(rf_out)", "i(vcc)"] + [f"v({node})" for node in nodes]
-    deck = corner.deck_head("* pa60 rf transient")
+    saves = list(vectors) if vectors else ["v(src)", "v(rf_out)", "i(vcc)"] + [f"v({node})" for node in nodes]
+    deck = corner.deck_head(title)
     deck += fixture(corner, code, adaptive)
     deck += f"""
 {source}rsrc src rf_in {SOURCE_OHMS}
@@ -139,7 +142,7 @@ set num_threads=1
 {RF_OPTIONS}
 save {" ".join(saves)}
 tran {step} {t_end:.4e}
-wrdata rf.txt {" ".join(saves)}
+wrdata {name}.txt {" ".join(saves)}
 .endc
 .end
 """
