@@ -90,4 +90,13 @@ adaptive_seeds: all
 thermal_window: all
 	signoff sim records/pa60_records.toml thermal --corner tt --out build/records/thermal
 
-.PHONY: all netlists logic layout unit signoff test system trim60 crossings adaptive_seeds thermal_window
+# datasheet plots and results table from the last whole run, after running one if there is none
+DATASHEET_RUN ?= build/signoff/pa60
+DATASHEET_LABEL ?= the run in $(DATASHEET_RUN) at commit $(shell git describe --always --dirty)
+
+datasheet: all doc/pa60_core.png
+	@test -f $(DATASHEET_RUN)/spec/values.csv || $(MAKE) signoff
+	python3 doc/make_figures.py $(DATASHEET_RUN) doc/figures --label "$(DATASHEET_LABEL)"
+	python3 doc/datasheet_table.py $(DATASHEET_RUN)/spec/values.csv doc/datasheet_rows.rst --label "$(DATASHEET_LABEL)"
+
+.PHONY: all netlists logic layout unit signoff test system trim60 crossings adaptive_seeds thermal_window datasheet
