@@ -26,9 +26,11 @@ PYTHON_EXE ?= python3
 
 layout: build/layout/pa60_core.gds build/netlist/pa60_core.spice
 
+# The kit's PCell library writes and removes fixed names in the temporary folder, so two builds at
+# once (the planted faults) race there unless each has its own.
 build/layout/pa60_core.gds: layout/pa60_core.tcl layout/npn_cells.py layout/extblock.py
-	@rm -rf $(@D) && mkdir -p $(@D)
-	$(PYTHON_EXE) layout/npn_cells.py $(@D) 1 2 5 10
+	@rm -rf $(@D) && mkdir -p $(@D)/pycell_tmp
+	TMPDIR=$(CURDIR)/$(@D)/pycell_tmp $(PYTHON_EXE) layout/npn_cells.py $(@D) 1 2 5 10
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/pa60_core.tcl > magic.log 2>&1 \
 	  || { tail -20 magic.log; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@

@@ -56,16 +56,8 @@ needs a larger step, since half a step bounds the quantization error.
 Tester procedure
 ----------------
 
-Production trim runs at 27 C and 1.2 V with no RF input.
-
-1. Force trim_ref as a current of (8.0 mA + 80 uA) / 2 = 4.04 mA sourced into the pin. The pin
-   sits within about 50 mV of vcc near the decision and up to 0.15 V either side of it during the
-   first trials. Before trim_en rises, the forced current flows through the 100 ohm resistor into
-   vcc and the pin sits about 0.4 V above vcc, so the source compliance must reach vcc + 0.5 V.
-2. Raise trim_start. The logic powers the replica for four clocks, then decides one bit every four
-   clocks, so trim_done rises 24 clocks after the synchronized start.
-3. Reject the part if trim_range is high, and fuse code[4:0].
-4. Stop forcing trim_ref.
+The production trim procedure, with the value of trim_ref and the fuse steps, is in the datasheet
+(section Production trim).
 
 Logic
 -----

@@ -88,7 +88,7 @@ envelope_samples is the bench that misses its budget. Its six fits of 3 ns alone
 
 ## Use
 
-The sign-off command `signoff` is a tool that the project needs, together with ngspice 45, xschem, Icarus Verilog, Magic, KLayout's Python module and the IHP SG13G2 kit under `PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`, which CI prints.
+The sign-off command `signoff` is a tool that the project needs, together with ngspice 45, xschem, Icarus Verilog, Magic, KLayout's Python module, Yosys, OpenROAD with OpenSTA and its flow scripts under `FLOW_HOME`, and the IHP SG13G2 kit under `PDK_ROOT`. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list, `signoff/pending`, which CI prints.
 
 On a fresh machine:
 
@@ -97,7 +97,7 @@ make system      # main job: power-up, trim and 60 GHz gain of the whole circuit
 bash .ci/run     # the tests: unit tests, then signoff run on every configuration
 ```
 
-`make test` is the test command that `.ci/run` runs after installing what it needs. `make layout` draws the core into `build/layout`, `make trim60` runs the 60-sample trim that CI leaves out and writes its record into `doc/trim60.rst`, `make crossings` runs the crossings that `doc/crossings.rst` records, and `make adaptive_seeds ADAPTIVE_SEEDS=A,B` runs the adaptive bench at fast_cold on two chosen mismatch seeds (records configuration in `records/`).
+`make test` is the test command that `.ci/run` runs after installing what it needs. `make layout` draws the core into `build/layout`, `make trim60` runs the 60-sample trim that CI leaves out and writes its record into `doc/trim60.rst`, `make crossings` runs the crossings that `doc/crossings.rst` records, and `make adaptive_seeds ADAPTIVE_SEEDS=A,B` runs the adaptive bench at fast_cold on two chosen mismatch seeds (records configuration in `records/`). `make thermal_window` runs the 30 ns hold at tt that bounds the self-heating error of the short RF windows (self-heating notes), `make flow` runs the trim logic through the kit's OpenROAD flow in `build/flow`, and `make datasheet` writes the datasheet's plots and results table from the last whole run in `build/signoff/pa60` (it needs matplotlib, `pip install matplotlib`, which CI does not use).
 
 ## Layout of the repository
 
@@ -107,10 +107,12 @@ bash .ci/run     # the tests: unit tests, then signoff run on every configuratio
 | spice | the drawn core `pa60_core` and the top level `pa60` with its coils, in SPICE |
 | layout | the Magic script that draws `pa60_core`, the npn PCell writer and the picture script |
 | logic | the trim search `pa60_trim` and its testbenches |
+| model | the real-number envelope model of the amplifier and its Icarus testbench |
+| flow | the OpenROAD flow settings and timing script of `pa60_trim` |
 | benches | ngspice decks and command benches, one for each bench of the sign-off configuration |
 | pa60meas | measurement code used by the benches (Fourier, compression search, loop gain, stability factors, trim) |
 | signoff | the sign-off configurations of the amplifier and of the drawn core, the locked limits and the pending list |
 | crossings | a configuration of the process crossings, run outside CI by `make crossings` |
 | records | a configuration for records outside CI, such as the adaptive bench on chosen mismatch seeds |
-| doc | design notes, the review table, the trim procedure, the 60-sample trim record and the crossings |
+| doc | the datasheet and its generators, design notes, the review table, the trim notes, the 60-sample trim record and the crossings |
 | tests | unit tests of the measurement code and planted faults |
