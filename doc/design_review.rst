@@ -19,7 +19,7 @@ design carries, and the test or run that covers it. Results name the run that pr
        so a part whose right code is 10 ends at 7, and 30 of 32 targets end wrong.
      - serious
      - Four clocks per bit: code change, two settling clocks, then the synchronized sample.
-     - Logic testbench in Icarus, all 32 targets with the comparator latency modelled: 0 failures in 141 checks. The planted fault that decides two clocks after the code change fails it.
+     - Logic testbench in Icarus, all 32 targets and the out-of-range cases with a comparator latency of 130 ns to 190 ns a trial (190 ns on code 8 after code 16, against 178 ns measured on the extracted core), mission mode, reset in the middle of a search and start glitches: 0 failures in 326 checks (CI run of 9bf1ccd). The planted fault that decides two clocks after the code change fails 136 of them.
    * - R2
      - The replica's base current (4 mA over beta) comes out of the reference current, so switching the replica off
        after trim raises the output current by 0.5% to 1.6%.
@@ -99,12 +99,12 @@ design carries, and the test or run that covers it. Results name the run that pr
      - A schematic-only fault patch is not seen once benches simulate the extracted core.
      - serious
      - Circuit faults inside the core patch the schematic and the layout script, and redraw the core.
-     - The neutralization fault is one patch to the output schematic and to the layout script's lines for the same connection, and its build (make -B netlists layout) redraws the core. In the CI run at 48d2374 it was caught on the extracted core by mu_differential (0.005 to 0.18 at the four corners), and the logic fault by logic_failures (67).
+     - Both circuit faults (neutralization to the own collector, detector mirror output on vss) are one patch each to a leaf schematic and to the layout script's lines for the same connection, and their build (make -B netlists layout) redraws the core. The detector fault also drops the layout script's channel track that carried the moved net. CI run of 9bf1ccd, extracted core: the neutralization fault was caught by mu_differential (0.005 to 0.18 at the four corners), the detector fault by detector_current (1.79 uA to 2.06 uA), and the logic fault by logic_failures (136). The first CI run of the detector fault failed its build, because two fault builds at once raced on fixed file names that the kit's PCell library writes in the temporary folder, and each layout build now has its own.
    * - R17
      - A model bench that lists leaf cells cannot run once only the core is listed.
      - serious
      - The model bench lists the core and the comparator and characterizes stages through the core's ports.
-     - Not built yet: the model bench is listed in pending.
+     - The model bench lists pa60_core and the comparator, characterizes the stages from one closed-loop and one loop-open staircase through the core's ports and the top level's coils, and brackets the transistors' OP1dB around the model's prediction. Model less transistor OP1dB on the extracted core, CI run of 9bf1ccd: -0.23 dB at tt, -0.12 dB at slow_cold, -0.11 dB at slow_hot and -0.32 dB at fast_cold, within the 1 dB of model_agreement.
    * - R18
      - A square-law detector needs T near 1 to double the current, and its T grows 41% in the cold.
      - serious
@@ -220,4 +220,7 @@ design carries, and the test or run that covers it. Results name the run that pr
      - The detector fault aims at a short project row that the unfaulted core passes. The budget table comes before any
        window change, and the 1.26 V drive run solves for the peak voltage alone.
      - The budget table and the measured cost of each bench are in the README, and the drive bench's run at 1.26 V
-       solves only for the peak voltage. The detector fault is not built (pending as fault_detector_dump).
+       solves only for the peak voltage. The detector fault (mirror output on vss, in the adaptive bias schematic and the
+       layout script) is caught by the project row detector_current: 1.8 uA to 2.1 uA with it against 6.7 uA to 20.2 uA
+       without (limit at least 5 uA), in single runs of the detector bench at the four corners, and 1.79 uA to 2.06 uA over the four corners in the CI
+       run of 9bf1ccd. Its entries on adaptive_gain and on the model's adaptive gain wait in pending until those rows pass.

@@ -18,7 +18,7 @@ rf_in -> [input balun] -> [driver] -> [interstage] -> [output pair] -> [output b
 
 ## Results
 
-Every bench of the amplifier's configuration simulates the drawn core `pa60_core` from its extracted layout (capacitance only), with the trim comparator and the top level's coils as netlists. Every figure below comes from the clean-clone CI run of commit c9bb704 (`.ci/run` with an empty HOME, `signoff run signoff/pa60.toml` whole), on the extracted core. signoff's own table labels these rows "on the schematic", while the netlist in every run folder (`cells.spice`) is the extracted core. Rows marked pending are in `signoff/pending` with their reasons. Every RF bench trims at 27 C and 1.2 V first and then measures at the corner.
+Every bench of the amplifier's configuration simulates the drawn core `pa60_core` from its extracted layout (capacitance only), with the trim comparator and the top level's coils as netlists. Every figure below comes from the clean-clone CI run of commit 9bf1ccd (`.ci/run` with an empty HOME, `signoff run signoff/pa60.toml` whole), on the extracted core. signoff's own table labels these rows "on the schematic", while the netlist in every run folder (`cells.spice`) is the extracted core. Rows marked pending are in `signoff/pending` with their reasons. Every RF bench trims at 27 C and 1.2 V first and then measures at the corner.
 
 | row (bench) | limit | tt | slow_cold | slow_hot | fast_cold | status |
 |---|---|---|---|---|---|---|
@@ -38,7 +38,7 @@ Every bench of the amplifier's configuration simulates the drawn core `pa60_core
 | largest internal tone, dBV (quiet) | ≤ -60 | -105 | -100 | -103 | -111 | met |
 | adaptive loop gain (envelope) | 0 to 0.8 | 0.20 | 0.12 | 0.02 | not measured | pending |
 | bias settling, ns (envelope) | ≤ 0.5 | 0.74 | 0.70 | not measured | 0.66 | missed, pending |
-| loop gain in 20 mismatch samples at fast_cold (envelope_samples, project row) | ≤ 0.8 | 0.10 to 0.25 | | | | met |
+| loop gain in 20 mismatch samples at fast_cold (envelope_samples, project row) | ≤ 0.8 | 0.10 to 0.26 | | | | met |
 | settling in 20 mismatch samples at fast_cold, ns (envelope_samples, project row) | ≤ 0.5 | 0.69 to 0.72 | | | | missed, pending |
 | start-up delay, µs (startup) | ≤ 1 | 0 | 0 | 0 | 0 | met |
 | trimmed current over 20 samples, % (trim, 27 C, 1.2 V) | ±6 | -2.2 to 2.7 | -0.9 to 3.5 | | -4.4 to 0.3 | met |
@@ -46,9 +46,14 @@ Every bench of the amplifier's configuration simulates the drawn core `pa60_core
 | drift after trim, % from -20 C to 85 C (drift) | reported | -0.41, -0.27 | 0.34, -0.89 | 0.34, -0.89 | -0.92, 0.48 | stretch |
 | quiescent power, mW (trim) | ≤ 26, tt only | 22.87 | | | | met |
 | power-up, trim and 60 GHz gain, dB (system) | ≥ 12 | 20.75 | 18.29 | 15.15 | 25.58 | met |
-| logic testbench failures and checks (logic) | 0, ≥ 32 | 0, 141 | | | | met |
+| logic testbench failures and checks (logic) | 0, ≥ 32 | 0, 326 | | | | met |
 | unknown outputs after reset (reset) | 0 | 0 | | | | met |
-| model agreement, flow rows | | | | | | not built, pending |
+| model less transistor OP1dB, dB (model) | ±1 | -0.23 | -0.12 | -0.11 | -0.32 | met |
+| model saturated output, dBm (model) | ≥ 9 | 9.40 | 7.75 | 10.59 | 10.58 | stretch, missed at slow_cold |
+| model OIP3, dBm (model, two tones) | ≥ 14 | 11.81 | 10.71 | 9.30 | 9.17 | stretch, missed |
+| model adaptive OP1dB gain, dB (model, project row) | ≥ 2, tt only | 0.23 | | | | missed, pending |
+| detector current at 0.3 V collector swing, µA (detector, project row) | ≥ 5 | 11.35 | 9.02 | 6.72 | 20.21 | met |
+| routing violations, slow and fast slack with 5% derate, ns (flow) | 0, ≥ 0, ≥ 0 | 0, 0.29, 0.12 | | | | met |
 
 The trim columns are the trim bench's processes at 27 C and 1.2 V (tt, slow_cold and fast_cold), and the drift columns give -20 C and 85 C. The trim search ended on codes 13 to 19 at tt, 22 to 29 at slow_cold and 5 to 10 at fast_cold over the 20 samples.
 
@@ -56,35 +61,38 @@ The loop gain comes from first-order fits of the reference emitters' response to
 
 The main figure is missed. On the extracted core the detector's base nets carry 28 fF of routing capacitance against their 24 fF coupling capacitors, which halves the detector's drive, so the adaptive loop adds only 0.51 dB to the 1 dB point at tt, against 8.70 dB on the schematic. Seven attempts on the extracted core and the detector trials on the schematic are recorded in the output compression notes.
 
-The verdicts of that run were SIGNOFF OPEN for `signoff/pa60.toml`, every failure on the pending list, and SIGNOFF PASS for `signoff/pa60_core.toml`: zero DRC errors, an LVS match and core_gain at every corner. Both planted circuit faults of the amplifier's configuration were caught (neutralization tied to the own collector, on differential mu; the logic deciding two clocks early, on the logic testbench), and the missing emitter-return via failed the core's LVS. After that run only documents and the wording of pending reasons changed, and one helper of the envelope bench was merged from two copies. The merged code's measurement, rerun on that run's envelope data at tt, slow_hot and fast_cold, printed the same lines. The whole CI was not run again after it.
+The verdicts of that run were SIGNOFF OPEN for `signoff/pa60.toml`, every failure on the pending list, and SIGNOFF PASS for `signoff/pa60_core.toml`: zero DRC errors, an LVS match and core_gain at every corner. All three planted faults of the amplifier's configuration were caught: neutralization tied to the own collector on differential mu (0.005 at fast_cold), the detector mirror's output on vss on detector_current (1.79 µA to 2.06 µA), and the logic deciding two clocks early on the logic testbench (136 failures). The missing emitter-return via failed the core's LVS. The transistor figures are the same to every printed digit as in the run of c9bb704, since the trim searches found the same codes. The model, logic, reset and flow rows are described in the datasheet (`doc/datasheet.rst`), whose results table and plots `make datasheet` wrote from this run. After that run only documents and pending reasons changed.
 
 ![pa60_core layout](doc/pa60_core.png)
 
 ## Run time
 
-The whole `.ci/run` of that run took 24 min 0 s of wall time on 8 cores and 174 CPU minutes (10,389 s user and 56 s system, from `/usr/bin/time`). The aim is 160 CPU minutes and 30 minutes of wall time, so the wall time is met and the CPU aim is missed by 14 minutes. The run of 6f9f393 before the change took 477 CPU minutes for the same benches. No corner, sample, drive level, row or fault was removed. The bench run time notes give the reasons for each window and step and the figures that moved.
+The whole `.ci/run` of that run took 29 min 45 s of wall time on 8 cores and 216 CPU minutes (12,900 s user and 79 s system, from `/usr/bin/time`). The wall time is inside both the 30 minutes of the CI aim and the 35 minutes of the budget with the model. The CPU is 16 minutes over the aim of 200 and inside the ceiling of 240. The benches that existed at c9bb704 cost 181 CPU minutes against their aim of 160, so that aim is missed too. No corner, sample, drive level, row or fault was removed. The bench run time notes give the reasons for each window and step and the figures that moved.
 
-The table gives each bench's budget, written before the windows changed, and its cost in the CI run of c9bb704. The cost of a run is the time between the first and the last file of its run folder (each run is one single-threaded process, with eight running at once), and excludes the extraction (about 3 s a run).
+The table gives each bench's budget, written before the windows changed, and its cost in the CI runs of c9bb704 and 9bf1ccd. The cost of a run is the time between the first and the last file of its run folder (each run is one single-threaded process, with eight running at once), and excludes the extraction (about 3 s a run). The same runs cost 10% to 30% more in the run of 9bf1ccd where nothing in them changed (compress, adaptive), because the model bench's 0.25 ps transients now share the machine, so the per-run figures move with the load.
 
-| bench | corners and samples | runs | before (6f9f393), CPU min | budget, CPU min | c9bb704, CPU s a run | c9bb704, CPU min | integration, step, windows |
-|---|---|---|---|---|---|---|---|
-| envelope_samples | fast_cold, 20 samples | 20 | 136 | 50 | 204 to 267 | 77.7 | trap, 1 ps, reltol 1e-3; closed 15.5 ns and open 11.7 ns, six 3 ns fits |
-| trim | tt, slow_cold, fast_cold, 20 samples each, and tt | 61 | 57 | 25 | 18 to 35 | 22.9 | gear, 10 ns largest step, reltol 1e-4; search to 3.16 µs, three 500 ns phases |
-| envelope | all four | 4 | 85 | 16 | tt 233, slow_cold 258, slow_hot 215, fast_cold 358 | 17.7 | trap, 1 ps; closed 19.0 ns and open 15.6 ns, eight 3 ns fits |
-| compress | all four | 4 | 44 | 12 | tt 258, slow_cold 250, slow_hot 260, fast_cold 272 | 17.3 | trap, 0.25 ps, reltol 1e-3; 1.0 ns trial holds |
-| drive | all four, and each at 1.26 V | 8 | 42 | 13 | 103 to 133, and 53 to 59 at 1.26 V (fast_cold's own supply: 103) | 12.9 | trap, 0.25 ps, and 1 ps for the peak voltage alone |
-| adaptive | tt | 1 | 20 | 6 | 526 | 8.8 | as compress, both modes |
-| quiet | all four | 4 | 75 | 8 | 69 to 74 | 4.7 | trap, reltol 1e-4; kicks at 500 ns, 2.5 ns window at 0.6 ps |
-| system | all four | 4 | 8 | 6 | 59 to 67 | 4.2 | gear, 10 ns largest step; RF window from 3.06 µs |
-| drift | all four, at -20 C and 85 C | 8 | 6 | 3 | 17 to 24 | 2.7 | as trim, one phase |
-| ac | all four | 4 | 3 | 2 | 18 to 20 | 1.3 | trim, then the small-signal analysis |
-| startup | all four | 4 | 1 | 1 | 11 to 15 | 0.8 | gear, 10 µs ramp |
-| stability | all four | 4 | 0.3 | 0.3 | 3 to 5 | 0.2 | s-parameters |
-| logic, reset | none | 2 | 0 | 0.2 | under 1 | 0.0 | Icarus |
-| faults, core configuration, build and unit tests | | | | 3 | | about 3 | |
-| whole `.ci/run` | | | 477 | 160 | | 174 | |
+| bench | corners and samples | runs | before (6f9f393), CPU min | budget, CPU min | c9bb704, CPU min | 9bf1ccd, CPU s a run | 9bf1ccd, CPU min | integration, step, windows |
+|---|---|---|---|---|---|---|---|---|
+| envelope_samples | fast_cold, 20 samples | 20 | 136 | 50 | 77.7 | 180 to 243 | 70.9 | trap, 1 ps, reltol 1e-3; closed 14.4 ns and open 11.7 ns, six 3 ns fits |
+| model | all four | 4 | | 40 | | tt 494, slow_cold 476, slow_hot 468, fast_cold 523 | 32.7 | trap, 0.25 ps; closed staircase with 1 ns holds, loop-open staircase with 0.45 ns holds, 3 transistor trials |
+| compress | all four | 4 | 44 | 12 | 17.3 | tt 328, slow_cold 327, slow_hot 333, fast_cold 342 | 22.2 | trap, 0.25 ps, reltol 1e-3; 1.0 ns trial holds |
+| envelope | all four | 4 | 85 | 16 | 17.7 | tt 288, slow_cold 326, slow_hot 258, fast_cold 421 | 21.6 | trap, 1 ps; closed 19.0 ns and open 15.6 ns, eight 3 ns fits |
+| trim | tt, slow_cold, fast_cold, 20 samples each, and tt | 61 | 57 | 25 | 22.9 | up to 42 | 20.6 | search gear, reltol 1e-3, 10 ns largest step, to 3.16 µs; three 500 ns phases at reltol 1e-4 |
+| drive | all four, and each at 1.26 V | 8 | 42 | 13 | 12.9 | 143 to 188, and 60 to 67 at 1.26 V (fast_cold's own supply: 111) | 16.4 | trap, 0.25 ps, and 1 ps for the peak voltage alone |
+| adaptive | tt | 1 | 20 | 6 | 8.8 | 608 | 10.1 | as compress, both modes |
+| quiet | all four | 4 | 75 | 8 | 4.7 | 81 to 85 | 5.5 | trap, reltol 1e-4; kicks at 500 ns, 2.5 ns window at 0.6 ps |
+| system | all four | 4 | 8 | 6 | 4.2 | 64 to 73 | 4.5 | gear, 10 ns largest step; RF window from 3.06 µs |
+| drift | all four, at -20 C and 85 C | 8 | 6 | 3 | 2.7 | 15 to 20 | 2.4 | as trim, one phase |
+| ac | all four | 4 | 3 | 2 | 1.3 | 20 to 25 | 1.5 | trim, then the small-signal analysis |
+| detector | all four | 4 | | 1 | | 16 to 19 | 1.2 | trap, 1 ps, 3.1 ns |
+| flow | none | 1 | | 2 | | 61 (2 threads) | 1.0 | stock OpenROAD flow, two OpenSTA sessions |
+| startup | all four | 4 | 1 | 1 | 0.8 | 13 to 20 | 1.0 | gear, 10 µs ramp |
+| stability | all four | 4 | 0.3 | 0.3 | 0.2 | 3 to 5 | 0.2 | s-parameters |
+| logic, reset | none | 2 | 0 | 0.2 | 0.0 | under 1 | 0.0 | Icarus |
+| faults, core configuration, build and unit tests | | | | 3 | about 3 | | about 4 | three fault builds redraw the core |
+| whole `.ci/run` | | | 477 | 203 (aim 200) | 174 | | 216 | |
 
-envelope_samples is the bench that misses its budget. Its six fits of 3 ns alone take about 18 ns of the 27 ns that each sample simulates, at 6 to 8 s of CPU a simulated ns. The trim search is held at its 100 ns tester clock by the slow settling of the DAC's MSB (bench run time notes), and it runs about 110 times in one CI.
+The trim search now runs at reltol 1e-3. Rerun at 1e-3, all 109 searches of the run of c9bb704 ended on the same codes, and the current after trim moved by under 1e-7 of itself in the three compared, at about half the CPU. envelope_samples judges its step down on the settle before the lowest drive's pulse, one segment shorter, which moved its largest loop gain from 0.2546 to 0.2553 and left its settling figures unchanged. envelope_samples is still the bench furthest over its budget, because its six 3 ns fits take 18 ns of the 26 ns that each sample simulates.
 
 ## Use
 
