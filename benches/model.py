@@ -122,6 +122,15 @@ def relative_phase(levels, key, reference):
     return np.array([reference + wrap_degrees(level[key] - reference) for level in levels])
 
 
+def fit_stage_phase(params, prefix, levels, key, amplitude, swing, shift):
+    """A stage's phase as an even polynomial in its drive plus a term in the bias shift, into params; its rms."""
+    phase = relative_phase(levels, key, levels[0][key])
+    coefficients, rms = model_fit.fit_even(amplitude, phase, swing, constant=True, shift=shift)
+    for name, value in zip(("", "_2", "_4", "_6", "_SLOPE"), coefficients):
+        params[f"{prefix}_PHASE{name}"] = value
+    return rms
+
+
 def fit_parameters(closed, opened, dac, code, vdd):
     """Fitted values of the model, by the name of each parameter in the package pa60_fit."""
     both = closed + opened
@@ -137,10 +146,7 @@ def fit_parameters(closed, opened, dac, code, vdd):
     params.update(DRIVER_GAIN=driver["gain"], DRIVER_SATURATION=driver["saturation"],
                   DRIVER_SMOOTHNESS=driver["smoothness"], DRIVER_EXPANSION=driver["expansion"],
                   DRIVER_KNEE=driver["expansion_knee"], DRIVER_GAIN_SLOPE=driver["gain_slope"])
-    phase = relative_phase(both, "driver_phase_deg", closed[0]["driver_phase_deg"])
-    coefficients, phase_rms = model_fit.fit_even(a_in, phase, swings["INPUT_SWING"], constant=True, shift=shift)
-    for name, value in zip(("", "_2", "_4", "_6", "_SLOPE"), coefficients):
-        params[f"DRIVER_PHASE{name}"] = value
+    phase_rms = fit_stage_phase(params, "DRIVER", both, "driver_phase_deg", a_in, swings["INPUT_SWING"], shift)
     report.append(f"driver: gain {driver['gain']:.4g} rising by {driver['expansion']:.3f} past"
                   f" {driver['expansion_knee'] * 1e3:.1f} mV, saturation {driver['saturation']:.4g} V, p"
                   f" {driver['smoothness']:.3f}, gain slope {driver['gain_slope']:.3g} per V, rms {driver['rms_db']:.3f} dB,"
@@ -152,10 +158,7 @@ def fit_parameters(closed, opened, dac, code, vdd):
     params.update(PAIR_GAIN=pair["gain"], PAIR_KNEE=pair["knee"], PAIR_SMOOTHNESS=pair["smoothness"],
                   PAIR_SLOPE=pair["slope"], PAIR_GAIN_SLOPE=pair["gain_slope"], PAIR_KNEE_SLOPE=pair["knee_slope"],
                   PAIR_SATURATION=pair["saturation"], PAIR_HARDNESS=pair["hardness"])
-    phase = relative_phase(both, "pair_phase_deg", closed[0]["pair_phase_deg"])
-    coefficients, phase_rms = model_fit.fit_even(a_d, phase, swings["DRIVER_SWING"], constant=True, shift=shift)
-    for name, value in zip(("", "_2", "_4", "_6", "_SLOPE"), coefficients):
-        params[f"PAIR_PHASE{name}"] = value
+    phase_rms = fit_stage_phase(params, "PAIR", both, "pair_phase_deg", a_d, swings["DRIVER_SWING"], shift)
     report.append(f"output pair: gain {pair['gain']:.4g}, knee {pair['knee']:.4g} V, p {pair['smoothness']:.3f},"
                   f" slope {pair['slope']:.3f}, gain slope {pair['gain_slope']:.3g} per V, knee slope"
                   f" {pair['knee_slope']:.3g} per V, saturation {pair['saturation']:.4g} V, hardness"
