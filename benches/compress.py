@@ -17,22 +17,27 @@ APPROACH_HOLD = 0.3e-9
 PERIODS = 12
 APPROACH_DB = 3.0
 TOLERANCE_DB = 0.1
+# From above, the 1 dB point lies within about 0.2 dB of input of the one from below (up/down row), and
+# 0.3 dB either side of it changes the compression by about 0.06 dB, so both ends of this bracket
+# usually lie within the tolerance and the point is interpolated between them with no third trial.
+DOWN_HALF_WIDTH_DB = 0.3
 MAX_STEPS = 6
 DRIVER = {"driver_db": DRIVER_COLLECTORS}
 
 
 def bracket(gain_at, center, small_signal_gain, half_width=1.0, shifts=3):
+    """Levels either side of the 1 dB point near center, with what gain_at returned at each."""
     low, high = center - half_width, center + half_width
-    gain_low, gain_high = gain_at(low)[0], gain_at(high)[0]
+    at_low, at_high = gain_at(low), gain_at(high)
     for _ in range(shifts):
-        if small_signal_gain - gain_low >= 1.0:
-            low, high, gain_high = low - 2 * half_width, low, gain_low
-            gain_low = gain_at(low)[0]
-        elif small_signal_gain - gain_high <= 1.0:
-            low, high, gain_low = high, high + 2 * half_width, gain_high
-            gain_high = gain_at(high)[0]
+        if small_signal_gain - at_low[0] >= 1.0:
+            low, high, at_high = low - 2 * half_width, low, at_low
+            at_low = gain_at(low)
+        elif small_signal_gain - at_high[0] <= 1.0:
+            low, high, at_low = high, high + 2 * half_width, at_high
+            at_high = gain_at(high)
         else:
-            return low, high, (gain_low, gain_high)
+            return low, high, (at_low, at_high)
     raise MeasurementError(f"no bracket of the 1 dB point near {center:.2f} dBm")
 
 
@@ -69,15 +74,23 @@ def compression(corner, code, adaptive=True, tag="compress"):
                   f" output {result['pout_dbm']:.3f} dBm")
             return result["gain_db"], result["pout_dbm"]
 
-        # the sweep's short holds leave the bias unsettled, so each direction measures its own bracket
-        low, high, known = bracket(gain_at, estimate if direction == "up" else points["up"]["level"],
-                                   small["gain_db"])
-        level, _, steps = one_db_point(gain_at, low, high, small["gain_db"], TOLERANCE_DB, MAX_STEPS, known)
+        # the sweep's short holds leave the bias unsettled, so each direction measures its own bracket;
+        # from above it is centred on the requested level of the point found from below
+        if direction == "up":
+            low, high, known = bracket(gain_at, estimate, small["gain_db"])
+        else:
+            low, high, known = bracket(gain_at, points["up"]["requested"], small["gain_db"], DOWN_HALF_WIDTH_DB)
+        # interpolation across the 2 dB bracket from below misreads the point by a few hundredths of a dB,
+        # so only the narrow bracket from above may end on a known trial
+        level, _, steps = one_db_point(gain_at, low, high, small["gain_db"], TOLERANCE_DB, MAX_STEPS, known,
+                                       accept_known_end=direction == "down")
 
         # the search stops within its tolerance, so the point itself comes from the trials either side
         pin, pout = at_compression([(trial["pin_dbm"], trial["gain_db"], trial["pout_dbm"])
                                     for trial in trials.values()], small["gain_db"])
-        points[direction] = dict(trials[level], level=level, pin_dbm=pin, pout_dbm=pout)
+        requested, _ = at_compression([(trial_level, trial["gain_db"], trial_level)
+                                       for trial_level, trial in trials.items()], small["gain_db"])
+        points[direction] = dict(trials[level], level=level, requested=requested, pin_dbm=pin, pout_dbm=pout)
         print(f"{tag} {direction}: 1 dB point at {pin:.3f} dBm input, {pout:.3f} dBm output, interpolated"
               f" after {steps} steps from the trial at {trials[level]['pout_dbm']:.3f} dBm output")
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from pa60meas.compression import at_compression, one_db_point
+from pa60meas.compression import at_compression, at_output, one_db_point
 from pa60meas.errors import MeasurementError
 from pa60meas.fourier import harmonic, power_dbm, wrap_degrees
 from pa60meas.loopgain import largest, period_average, settling_time, step_settling, whole_period_mean
@@ -98,14 +98,51 @@ def test_one_db_point_uses_known_bracket():
         calls.append(pin)
         return rapp_gain(pin)
 
-    known = (rapp_gain(-30)[0], rapp_gain(0)[0])
+    known = (rapp_gain(-30), rapp_gain(0))
     pin, pout, _ = one_db_point(counted, -30, 0, 20.0, tolerance=0.005, known=known)
     assert -30 not in calls and 0 not in calls
     assert pin == pytest.approx(one_db_point(rapp_gain, -30, 0, 20.0, tolerance=0.005)[0], abs=0.05)
 
 
 def test_one_db_point_known_bracket_in_wrong_order_fails():
-    known = (rapp_gain(0)[0], rapp_gain(-30)[0])
+    known = (rapp_gain(0), rapp_gain(-30))
+    with pytest.raises(MeasurementError):
+        one_db_point(rapp_gain, -30, 0, 20.0, known=known)
+
+
+# input 1 dB point of rapp_gain with its defaults: (1 + x^2)^(1/2) = 10^(1/10), pout = 10 + 10 log x - 1
+RAPP_IP1DB = 10 + 10 * np.log10(np.sqrt(10 ** (2 / 10) - 1)) - 1 - 19
+
+
+@pytest.mark.parametrize("nearer", ["low", "high"])
+def test_one_db_point_known_end_within_tolerance_needs_no_step(nearer):
+    # ends 0.1 dB and 0.4 dB of input from the point, in both orders; the nearer end is the answer
+    low, high = (RAPP_IP1DB - 0.1, RAPP_IP1DB + 0.4) if nearer == "low" else (RAPP_IP1DB - 0.4, RAPP_IP1DB + 0.1)
+    calls = []
+
+    def counted(pin):
+        calls.append(pin)
+        return rapp_gain(pin)
+
+    known = (rapp_gain(low), rapp_gain(high))
+    pin, pout, steps = one_db_point(counted, low, high, 20.0, tolerance=0.1, known=known, accept_known_end=True)
+    assert calls == [] and steps == 0
+    assert pin == (low if nearer == "low" else high)
+    assert pout == rapp_gain(pin)[1]
+    # without accept_known_end the same bracket takes a step
+    assert one_db_point(rapp_gain, low, high, 20.0, tolerance=0.1, known=known)[2] >= 1
+
+
+def test_one_db_point_known_ends_outside_tolerance_still_step():
+    low, high = RAPP_IP1DB - 2.0, RAPP_IP1DB + 2.0
+    pin, _, steps = one_db_point(rapp_gain, low, high, 20.0, tolerance=0.01, known=(rapp_gain(low), rapp_gain(high)),
+                                 accept_known_end=True)
+    assert steps >= 1
+    assert pin == pytest.approx(RAPP_IP1DB, abs=0.1)
+
+
+@pytest.mark.parametrize("known", [(20.0, 19.0), ((20.0, float("nan")), (19.0, 5.0)), ((20.0,), (19.0, 5.0))])
+def test_one_db_point_garbled_known_ends_fail(known):
     with pytest.raises(MeasurementError):
         one_db_point(rapp_gain, -30, 0, 20.0, known=known)
 
@@ -418,3 +455,35 @@ def test_at_compression_without_a_bracket_or_with_nan_fails(bad):
         trials[0] = (trials[0][0], float("nan"), trials[0][2])
     with pytest.raises(MeasurementError):
         at_compression(trials, 20.0)
+
+
+def line_trials(pouts):
+    # gain drop 0.5 dB a dB of output and phase -3 degrees a dB, zero at 6 dBm
+    return [(pout, {"drop": 0.5 * (pout - 6.0) + 2.0, "phase": -3.0 * (pout - 6.0)}) for pout in pouts]
+
+
+@pytest.mark.parametrize("pouts", [[3.9, 5.92], [5.92, 3.9], [6.08, 5.92, 1.0], [1.0, 5.96, 6.03]])
+def test_at_output_reads_the_line_through_the_nearest_trials(pouts):
+    figures = at_output(line_trials(pouts), 6.0, 0.15)
+    assert figures["drop"] == pytest.approx(2.0, abs=1e-9)
+    assert figures["phase"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_at_output_uses_the_two_nearest_not_the_first_two():
+    # a far trial off the line must not be read when two near ones exist
+    trials = line_trials([5.9, 6.05]) + [(0.0, {"drop": 40.0, "phase": 40.0})]
+    assert at_output(trials[::-1], 6.0, 0.15)["drop"] == pytest.approx(2.0)
+    assert at_output(trials, 6.0, 0.15)["phase"] == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("bad", ["one", "far", "nan", "same", "names"])
+def test_at_output_missing_or_garbled_fails(bad):
+    trials = {
+        "one": line_trials([5.95]),
+        "far": line_trials([5.5, 4.0]),
+        "nan": line_trials([5.95, 4.0])[:1] + [(4.0, {"drop": float("nan"), "phase": 0.0})],
+        "same": line_trials([5.95, 5.95]),
+        "names": line_trials([5.95]) + [(4.0, {"drop": 1.0})],
+    }[bad]
+    with pytest.raises(MeasurementError):
+        at_output(trials, 6.0, 0.15)

@@ -86,3 +86,44 @@ Mode pins
 The code pins and trim_en of every plain deck now come through 200 ohm and adaptive_en through
 1 kohm, as in the command benches. The common-mode K minimum moved from 6.79 to 6.76 at tt and from
 2.72 to 2.70 at fast_cold (both near 26 GHz), and no other stability, start-up or DAC figure moved.
+
+Searches for the 1 dB point and the 6 dBm drive
+-----------------------------------------------
+
+Each trial of these searches is its own 1.4 ns transient at 0.25 ps, about 35 s of cpu with its
+operating point, so the number of trials sets most of their cost.
+
+- compress and adaptive: from above, the bracket is now centred on the requested level of the point
+  found from below and is 0.3 dB wide either side, instead of 1 dB. Both its ends then usually lie
+  within the 0.1 dB tolerance of compression, and the point is interpolated between them with no
+  third trial. From below the bracket stays 1 dB either side of the sweep's estimate, and a step
+  follows it even when an end lies within the tolerance, because interpolation across those 2 dB
+  read the point 0.03 dB low at fast_cold (2.749 against 2.777 dBm). compress at fast_cold, before
+  and after (CI run of 9bf1ccd, then a single run): OP1dB 2.777 and 2.777 dBm, from above 2.900 and
+  2.904, up less down -0.128 and -0.127 dB, in five trials instead of six.
+- model: the transistors' 1 dB point is bracketed 0.5 dB either side of the model's prediction
+  instead of 1 dB, and may end on a bracket end within the tolerance. At fast_cold it took two
+  trials instead of three, and the agreement read -0.307 dB against -0.318 in the CI run of 9bf1ccd.
+- drive: the first secant step takes the chord from the -20 dBm reference instead of a slope of 1,
+  and once a trial lies within 0.15 dB of 6 dBm out, the figures are read at 6 dBm on the line
+  through the two trials nearest to it (one trial within 0.05 dB still stands alone).
+
+Tried and not adopted
+---------------------
+
+- A larger largest step for the envelope benches. At 1.25 ps instead of 1 ps a 4 ns closed-loop
+  envelope run took 3,742 steps with 360 rejected, against 4,033 with none, and 4.5% fewer Newton
+  iterations: the step that the truncation error allows is already near 1 ps, so the figures would
+  lose accuracy for almost no cpu. At 1.5 ps a whole closed-loop run cost as much as at 1 ps.
+- The operating point. With KLU the direct Newton solve fails on this circuit and ngspice falls
+  back to dynamic gmin stepping, 1,300 to 2,600 iterations and 2 s to 4 s a run. A gmin factor of
+  100 instead of 10 cut that to about 180 iterations on the envelope deck, with every node within
+  2 uV of the default's solution, but doubled it on a compress trial (2,648 against 1,354), so it
+  is not set. `.nodeset` from a stored operating point is refused in KLU mode, and the default
+  sparse solver, which finds the point in about 200 iterations, doubles the transient's cost.
+- Looser tolerances: reltol 2e-3 and 5e-3, abstol 1e-10 and vntol 1e-5 changed the Newton
+  iterations of the envelope deck by under 5%; PSP evaluation of the 289 MOSFETs takes about 60% of
+  each iteration.
+
+The cpu of one run moves by up to a third between runs of the same deck on this machine, at the same
+load, so the savings above are stated as trials and iterations, which do not move.
