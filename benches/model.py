@@ -24,8 +24,10 @@ FIGURES = ("op1db_error_db", "psat_dbm", "oip3_dbm", "adaptive_gain_db")
 # Both staircases step at 0.25 ps, because the model's 1 dB point rests on their gains, and at 1 ps
 # the gain near compression reads low enough to move OP1dB by 0.4 dB at tt.
 STAIRCASE_DBM = [-40.0, -30.0, -26.0, -23.0, -20.0, -17.0, -14.0, -11.0, -8.0, -5.0]
-# the adaptive bias settles with a time constant near 0.6 ns, so closed-loop levels are held longer
-CLOSED_HOLDS = [0.45e-9] + [1.0e-9] * (len(STAIRCASE_DBM) - 1)
+# the adaptive bias settles with a time constant near 0.6 ns, so closed-loop levels are held longer,
+# except up to -26 dBm, where the loop moves vb_out by under 1 mV (0.8 mV at tt, model run of 16dfc64)
+SHORT_HOLD_DBM = -26.0
+CLOSED_HOLDS = [0.45e-9 if level <= SHORT_HOLD_DBM else 1.0e-9 for level in STAIRCASE_DBM]
 OPEN_HOLDS = [0.45e-9] * len(STAIRCASE_DBM)
 PERIODS = 12
 DAC_OFFSETS = (-8, -4, 0, 4, 8)
@@ -46,6 +48,9 @@ APPROACH_HOLD = 0.3e-9
 TRIAL_HOLD = 1.0e-9
 TOLERANCE_DB = 0.1
 MAX_STEPS = 6
+# the model's input 1 dB point lies within about 0.3 dB of the transistors' (model_agreement), so a
+# bracket of 0.5 dB either side usually holds it with an end inside the tolerance
+BRACKET_HALF_WIDTH_DB = 0.5
 
 # the drive bench's output level and phase reference
 DRIVE_POUT_DBM = 6.0
@@ -279,8 +284,8 @@ def transistor_op1db(corner, code, small, center):
               f" {result['pout_dbm']:.3f} dBm")
         return result["gain_db"], result["pout_dbm"]
 
-    low, high, known = bracket(gain_at, center, small["gain_db"])
-    one_db_point(gain_at, low, high, small["gain_db"], TOLERANCE_DB, MAX_STEPS, known)
+    low, high, known = bracket(gain_at, center, small["gain_db"], BRACKET_HALF_WIDTH_DB)
+    one_db_point(gain_at, low, high, small["gain_db"], TOLERANCE_DB, MAX_STEPS, known, accept_known_end=True)
     return at_compression([(t["pin_dbm"], t["gain_db"], t["pout_dbm"]) for t in trials.values()], small["gain_db"])
 
 

@@ -104,9 +104,18 @@ operating point, so the number of trials sets most of their cost.
 - model: the transistors' 1 dB point is bracketed 0.5 dB either side of the model's prediction
   instead of 1 dB, and may end on a bracket end within the tolerance. At fast_cold it took two
   trials instead of three, and the agreement read -0.307 dB against -0.318 in the CI run of 9bf1ccd.
+  The closed-loop staircase also holds its levels up to -26 dBm for 0.45 ns instead of 1 ns, since
+  the loop moves vb_out there by under 1 mV. At tt, before and after both changes (single runs):
+  agreement -0.231 and -0.216 dB (the transistors' point 1.064 and 1.041 dBm, the second
+  interpolated across the 1 dB bracket), Psat 9.402 and 9.398 dBm, OIP3 11.81 and 11.73 dBm, and the
+  model's adaptive gain 0.230 and 0.221 dB.
 - drive: the first secant step takes the chord from the -20 dBm reference instead of a slope of 1,
   and once a trial lies within 0.15 dB of 6 dBm out, the figures are read at 6 dBm on the line
-  through the two trials nearest to it (one trial within 0.05 dB still stands alone).
+  through the two trials nearest to it (one trial within 0.05 dB still stands alone). At
+  slow_cold, with three trials and then two (single runs): gain drop 3.7946 and 3.7945 dB, AM-PM
+  6.662 and 6.691 degrees, PAE 12.752 and 12.744%, peak collector-emitter voltage 1.5854 and
+  1.5849 V, and at 1.26 V 1.7148 and 1.7143 V. The AM-PM moves most, 0.03 degrees, by the
+  curvature of the phase over the 2 dB between the two trials.
 
 Tried and not adopted
 ---------------------
