@@ -24,10 +24,8 @@ FIGURES = ("op1db_error_db", "psat_dbm", "oip3_dbm", "adaptive_gain_db")
 # Both staircases step at 0.25 ps, because the model's 1 dB point rests on their gains, and at 1 ps
 # the gain near compression reads low enough to move OP1dB by 0.4 dB at tt.
 STAIRCASE_DBM = [-40.0, -30.0, -26.0, -23.0, -20.0, -17.0, -14.0, -11.0, -8.0, -5.0]
-# the adaptive bias settles with a time constant near 0.6 ns, so closed-loop levels are held longer,
-# except up to -26 dBm, where the loop moves vb_out by under 1 mV (0.8 mV at tt, model run of 16dfc64)
-SHORT_HOLD_DBM = -26.0
-CLOSED_HOLDS = [0.45e-9 if level <= SHORT_HOLD_DBM else 1.0e-9 for level in STAIRCASE_DBM]
+# the adaptive bias settles with a time constant near 0.6 ns, so closed-loop levels are held longer
+CLOSED_HOLDS = [0.45e-9] + [1.0e-9] * (len(STAIRCASE_DBM) - 1)
 OPEN_HOLDS = [0.45e-9] * len(STAIRCASE_DBM)
 PERIODS = 12
 DAC_OFFSETS = (-8, -4, 0, 4, 8)

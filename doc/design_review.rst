@@ -47,7 +47,7 @@ design carries, and the test or run that covers it. Results name the run that pr
      - serious
      - Loop gain measured at constant drive by a current step into the reference node, and the compress sweep is run up and
        down.
-     - Envelope bench in the CI run at c9bb704 (extracted core), loop gain from fitted time constants (R28): 0.20 at tt, 0.12 at slow_cold, 0.02 at slow_hot, not measurable at fast_cold. Compress bench with the 1 dB points interpolated: from below less from above -0.015 dB at tt, 0.003 dB at slow_cold, -0.005 dB at slow_hot and -0.128 dB at fast_cold, which misses the 0.1 dB project row (pending).
+     - Envelope bench in the CI run at c9bb704 (extracted core), loop gain from fitted time constants (R28): 0.20 at tt, 0.12 at slow_cold, 0.02 at slow_hot, not measurable at fast_cold. Compress bench with the 1 dB points interpolated, CI run of 81c3fb1: from below less from above -0.004 dB at tt, -0.009 dB at slow_cold, -0.007 dB at slow_hot and -0.127 dB at fast_cold, which misses the 0.1 dB project row (pending).
    * - R7
      - Common-mode oscillation leaves rf_out quiet through the balun's centre tap.
      - serious
@@ -77,7 +77,9 @@ design carries, and the test or run that covers it. Results name the run that pr
      - A 1.5 ns RF window sees about a quarter of the 1.4 K self-heating rise.
      - minor
      - A 30 ns drive run bounds the error once.
-     - Not built yet: the 30 ns drive run is listed in pending.
+     - Thermal-window record outside CI (``make thermal_window``, records configuration, extracted core, tt, run of
+       commit 345f5af): against 30 ns into the hold at 6 dBm out, the 1 ns window reads the gain 0.105 dB low, the phase
+       0.50 degrees off and the supply current 1.25% low, inside the record's 0.3 dB (self-heating notes, datasheet).
    * - R13
      - Detector and reference mismatch take a +2 sigma die's loop gain to 0.87 and its settling to 0.8 ns, unseen
        by rows without samples.
@@ -183,7 +185,7 @@ design carries, and the test or run that covers it. Results name the run that pr
      - serious
      - Each transient fitted to its figure (bench run time notes), with the budget table written first, and no corner,
        sample, row or fault dropped.
-     - CI run at c9bb704 on a clean clone: 24 min 0 s of wall time on 8 cores and 174 CPU minutes, against 477 before and the aim of 160, which is missed by 14 minutes (README, run time, with the cost of each bench at each corner). envelope_samples takes 77.7 of them.
+     - CI run at c9bb704 on a clean clone: 24 min 0 s of wall time on 8 cores and 174 CPU minutes, against 477 before and the aim of 160. With the model bench added, CI run of 81c3fb1 on a clean clone: 29 min 36 s of wall time and 215 CPU minutes, against the aim of 200 and the ceiling of 240, and 183 of them in the benches that the aim of 160 covers, so both aims are missed (README, run time, with the cost of each bench at each corner). envelope_samples takes 69.0 of them. The cost of one unchanged run moved by 10% to 30% between CI runs.
    * - R27
      - The DAC range does not cover the 60-sample untrimmed spread (codes 1 to 30 needed, 2 to 29 available).
      - serious
@@ -196,7 +198,7 @@ design carries, and the test or run that covers it. Results name the run that pr
      - serious
      - T = 1 - r_closed / r_open from first-order fits of the open- and closed-loop responses to a current step held
        3 ns or more. A project row holds the up/down difference of the 1 dB point within 0.1 dB at every corner.
-     - Unit tests: synthetic first-order loops of T = 0.5, 0.8 and 0.95 read within 0.03, loops of T = 1.0 and 1.2 read 1.0 and 1.2, a closed response against the open one and a ringing response fail. CI run at c9bb704: loop gain 0.02 to 0.20 at three corners and 0.10 to 0.25 over 20 samples, and the up/down row printed at every corner (-0.128 dB at fast_cold, missed). The copy with the detector mirror tripled has not been run.
+     - Unit tests: synthetic first-order loops of T = 0.5, 0.8 and 0.95 read within 0.03, loops of T = 1.0 and 1.2 read 1.0 and 1.2, a closed response against the open one and a ringing response fail. CI run at c9bb704: loop gain 0.02 to 0.20 at three corners and 0.10 to 0.25 over 20 samples, and the up/down row printed at every corner. CI run of 81c3fb1: the same loop gains, and the up/down row at every corner (-0.127 dB at fast_cold, missed). The copy with the detector mirror tripled has not been run.
    * - R29
      - Detector bias and mirror fixes move the corner ratio of the loop's strength by at most 1.4 of the 2.2 needed.
      - serious

@@ -50,8 +50,7 @@ The bench trims at 27 C and 1.2 V and then runs at the corner:
    ======================== ===================================================================================
    run                      content
    ======================== ===================================================================================
-   closed-loop staircase    -40, -30 and -26 dBm for 0.45 ns each, then -23 to -5 dBm in 7 levels of 1 ns,
-                            trapezoidal at 0.25 ps
+   closed-loop staircase    -40 dBm for 0.45 ns, then -30 to -5 dBm in 9 levels of 1 ns, trapezoidal at 0.25 ps
    loop-open staircase      the same levels at 0.45 ns each
    bias dac                 trim code -8, -4, 0, +4 and +8, 500 ns a code with no RF (the trim bench's phases)
    transistor 1 dB point    trials from 3 dB below as in the compress bench, bracketed 0.5 dB either side

@@ -104,11 +104,7 @@ operating point, so the number of trials sets most of their cost.
 - model: the transistors' 1 dB point is bracketed 0.5 dB either side of the model's prediction
   instead of 1 dB, and may end on a bracket end within the tolerance. At fast_cold it took two
   trials instead of three, and the agreement read -0.307 dB against -0.318 in the CI run of 9bf1ccd.
-  The closed-loop staircase also holds its levels up to -26 dBm for 0.45 ns instead of 1 ns, since
-  the loop moves vb_out there by under 1 mV. At tt, before and after both changes (single runs):
-  agreement -0.231 and -0.216 dB (the transistors' point 1.064 and 1.041 dBm, the second
-  interpolated across the 1 dB bracket), Psat 9.402 and 9.398 dBm, OIP3 11.81 and 11.73 dBm, and the
-  model's adaptive gain 0.230 and 0.221 dB.
+  At tt the transistors' point read 1.041 dBm, interpolated across the 1 dB bracket, against 1.064.
 - drive: the first secant step takes the chord from the -20 dBm reference instead of a slope of 1,
   and once a trial lies within 0.15 dB of 6 dBm out, the figures are read at 6 dBm on the line
   through the two trials nearest to it (one trial within 0.05 dB still stands alone). At
@@ -130,6 +126,12 @@ Tried and not adopted
   2 uV of the default's solution, but doubled it on a compress trial (2,648 against 1,354), so it
   is not set. `.nodeset` from a stored operating point is refused in KLU mode, and the default
   sparse solver, which finds the point in about 200 iterations, doubles the transient's cost.
+- Shorter closed-loop holds in the model's staircase. Holding -30 and -26 dBm for 0.45 ns instead
+  of 1 ns saved about 1.1 ns of 10.45 ns. At tt the loop moves vb_out there by under 1 mV and the
+  figures hardly moved, but at fast_cold vb_out at -26 dBm stood 1.1 mV short of its settled value
+  and the agreement moved from -0.31 dB to -0.41 dB and OIP3 from 9.17 dBm to 8.99 dBm (CI run of
+  81c3fb1), so the holds are back at 1 ns. A single model run at fast_cold after that (commit
+  after 81c3fb1, extracted core) gave agreement -0.307 dB, Psat 10.58 dBm and OIP3 9.17 dBm.
 - Looser tolerances: reltol 2e-3 and 5e-3, abstol 1e-10 and vntol 1e-5 changed the Newton
   iterations of the envelope deck by under 5%; PSP evaluation of the 289 MOSFETs takes about 60% of
   each iteration.
