@@ -130,8 +130,8 @@ Tried and not adopted
   of 1 ns saved about 1.1 ns of 10.45 ns. At tt the loop moves vb_out there by under 1 mV and the
   figures hardly moved, but at fast_cold vb_out at -26 dBm stood 1.1 mV short of its settled value
   and the agreement moved from -0.31 dB to -0.41 dB and OIP3 from 9.17 dBm to 8.99 dBm (CI run of
-  81c3fb1), so the holds are back at 1 ns. A single model run at fast_cold after that (commit
-  after 81c3fb1, extracted core) gave agreement -0.307 dB, Psat 10.58 dBm and OIP3 9.17 dBm.
+  81c3fb1), so the holds are back at 1 ns. A single model run at fast_cold after that (benches as in
+  a7873b3, extracted core) gave agreement -0.307 dB, Psat 10.58 dBm and OIP3 9.17 dBm.
 - Looser tolerances: reltol 2e-3 and 5e-3, abstol 1e-10 and vntol 1e-5 changed the Newton
   iterations of the envelope deck by under 5%; PSP evaluation of the 289 MOSFETs takes about 60% of
   each iteration.
