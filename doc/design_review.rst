@@ -149,7 +149,10 @@ design carries, and the test or run that covers it. Results name the run that pr
      - serious
      - Every RF bench of the extracted core inserts 1 pH per um of each drawn line, with its loss at Q = 15, in series
        with every neutralization capacitor, and the stage gets the damping or the shorter crossing that keeps K above 1.
-     - Open. Not built: listed in pending as neutralization_inductance.
+     - Open. The insertion (pa60meas.lines, unit-tested) is built and run once by the records configuration's line_sweep bench
+       on the extracted core, outside CI: with the lines as drawn the differential K is 0.02 at tt, -3.30 at slow_cold, -2.65
+       at slow_hot and 0.74 at fast_cold, mu below 1 at every corner, and half the inductance holds every corner (stability
+       notes). No bench of the amplifier's configuration applies it yet. Listed in pending as neutralization_inductance.
    * - R21
      - The detector's base nets carry 28 fF of routing against 24 fF coupling capacitors, which halves its drive.
      - serious
@@ -215,7 +218,9 @@ design carries, and the test or run that covers it. Results name the run that pr
      - Line inductance in the stability benches alone would judge stability and compression on two circuits.
      - serious
      - One unit-tested insertion applied by every RF bench of the extracted core, with lengths from the layout script.
-     - Open. Not built: listed in pending as neutralization_inductance.
+     - Open. The insertion is built and unit-tested (a longer crossing gives more inductance, a missing or repeated
+       capacitor fails), but only the records sweep applies it, with lengths copied from the layout notes. Listed in pending
+       as neutralization_inductance.
    * - R32
      - A fault on a row that misses cannot be counted, and windows alone cannot bring CI to its budget.
      - serious

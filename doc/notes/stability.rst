@@ -218,3 +218,74 @@ crossing K 0.32 and mu -0.91 at 120 GHz) and 4.0 um with 4.2 um (fast_cold K 1.6
 (K 1.57, mu 1.044), so the driver's own window matters as much as the output pair's. A shorter
 driver shunt (l = 0.5 um) or a smaller output emitter bypass (14 um) did not clear the crossing
 at 15 pH either.
+
+Line inductance on the extracted core
+-------------------------------------
+
+The extracted core is capacitance only, so the crossed collector lines that feed the neutralization
+capacitors carry no inductance in it. The line_sweep bench of the records configuration copies the
+extracted netlist of its corner and places an inductance of 1 pH per um, with its loss at Q = 15 at
+60 GHz, in series with each neutralization capacitor on the collector side. It then runs the deck of
+the stability testbench at codes 31 and 0 and reads K and mu with the stability bench's own script.
+The lengths are those after the output capacitors were moved (layout notes, Crossing lengths).
+
+=========================  ==============  ==========  ======================
+capacitor                  line            length      inductance at scale 1
+=========================  ==============  ==========  ======================
+pa_in_n to pa_out_p        output, left    26.6 um     26.6 pH, 0.669 ohm
+pa_in_p to pa_out_n        output, right   27.9 um     27.9 pH, 0.701 ohm
+drv_in_n to drv_out_p      driver, left    29.4 um     29.4 pH, 0.739 ohm
+drv_in_p to drv_out_n      driver, right   30.7 um     30.7 pH, 0.772 ohm
+=========================  ==============  ==========  ======================
+
+Every inductance and its loss was scaled by 0.5, 1 and 1.5. At scale 1 the four capacitors were
+also run with w and l scaled by the square root of 0.9 and of 1.1, for 0.9 and 1.1 times their
+area. The first case of each corner is the netlist as extracted, and at tt it gives exactly the
+figures of the stability bench (``signoff sim signoff/pa60.toml stability --corner tt``). The sweep
+was run outside CI on commit 81c3fb1 with the core extracted by signoff from
+``build/layout/pa60_core.gds``::
+
+   signoff sim records/pa60_records.toml line_sweep --corner tt,slow_cold,slow_hot,fast_cold -j 2
+
+Each case takes about 3 s to 5 s of CPU. The figures below come from the extracted layout. They are the
+minima over both codes from 1 to 120 GHz, with the frequency in GHz in parentheses.
+
+.. table:: Extracted core with the crossed lines in series, K and mu
+
+   ========= ============================== ============== =============== ============ =========
+   corner    case                           K differential mu differential K common     mu common
+   ========= ============================== ============== =============== ============ =========
+   tt        none (as extracted)            7.25 (86)      1.069 (1)       6.76 (26)    1.136 (1)
+   tt        0.5 x drawn lines              5.48 (104.5)   1.016 (120)     6.75 (26)    1.136 (1)
+   tt        drawn lines                    0.022 (120)    -0.958 (120)    6.74 (26)    1.136 (1)
+   tt        1.5 x drawn lines              0.015 (76.5)   -0.949 (120)    6.73 (26)    1.136 (1)
+   tt        drawn lines, 0.9 x capacitance -1.02 (120)    0.970 (120)     6.89 (26.5)  1.136 (1)
+   tt        drawn lines, 1.1 x capacitance -0.14 (72)     -0.958 (120)    6.59 (26)    1.136 (1)
+   slow_cold none (as extracted)            9.60 (84.5)    1.069 (120)     12.03 (26)   1.136 (1)
+   slow_cold 0.5 x drawn lines              5.81 (100)     1.016 (120)     12.02 (26)   1.136 (1)
+   slow_cold drawn lines                    -3.30 (120)    -0.528 (101)    12.02 (26)   1.136 (1)
+   slow_cold 1.5 x drawn lines              0.22 (73.5)    -0.962 (120)    12.01 (26)   1.136 (1)
+   slow_cold drawn lines, 0.9 x capacitance -2.22 (120)    0.983 (120)     12.16 (26)   1.136 (1)
+   slow_cold drawn lines, 1.1 x capacitance -1.40 (120)    -0.938 (110.5)  11.87 (25.5) 1.136 (1)
+   slow_hot  none (as extracted)            12.19 (83.5)   1.068 (120)     14.71 (25)   1.136 (1)
+   slow_hot  0.5 x drawn lines              8.99 (93.5)    1.031 (120)     14.71 (25)   1.136 (1)
+   slow_hot  drawn lines                    -2.65 (120)    0.976 (104.5)   14.71 (25)   1.136 (1)
+   slow_hot  1.5 x drawn lines              -1.86 (120)    -0.941 (104)    13.50 (120)  1.136 (1)
+   slow_hot  drawn lines, 0.9 x capacitance 4.37 (108.5)   1.009 (120)     14.84 (25.5) 1.136 (1)
+   slow_hot  drawn lines, 1.1 x capacitance -4.74 (120)    -0.638 (98)     14.57 (25)   1.136 (1)
+   fast_cold none (as extracted)            2.93 (50)      1.069 (1)       2.70 (27)    1.136 (1)
+   fast_cold 0.5 x drawn lines              1.48 (120)     1.004 (120)     2.69 (27)    1.136 (1)
+   fast_cold drawn lines                    0.74 (91.5)    -0.933 (120)    2.69 (27)    1.136 (1)
+   fast_cold 1.5 x drawn lines              -0.75 (76.5)   -0.889 (120)    2.68 (27)    1.136 (1)
+   fast_cold drawn lines, 0.9 x capacitance -0.50 (46.5)   -0.943 (120)    2.80 (27.5)  1.136 (1)
+   fast_cold drawn lines, 1.1 x capacitance -1.03 (73)     -0.906 (120)    2.57 (27)    1.136 (1)
+   ========= ============================== ============== =============== ============ =========
+
+With the lines as drawn the differential K and mu are both below 1 at every corner, with K at 0.022
+at tt, -3.30 at slow_cold, -2.65 at slow_hot and 0.74 at fast_cold. At 1.5
+times the inductance both K and mu are below 1 at every corner. At half the inductance every
+corner holds, although the differential mu falls to 1.004 at 120 GHz at fast_cold. A 10% change of
+the neutralization capacitance does not recover the drawn lines. At 0.9 times the capacitance only
+slow_hot holds (K 4.37, mu 1.009), and K and mu are below 1 at the other three corners. At 1.1 times the capacitance K and mu are below 1 at every corner.
+The common mode holds in every case, with K at least 2.57 and mu 1.136. Scales between 0.5 and 1
+were not run.
