@@ -207,7 +207,9 @@ design carries, and the test or run that covers it. Results name the run that pr
      - serious
      - A loop-open run of the detector current at a fixed swing, with both slow corners at least 1.15 times fast_cold,
        or a term that tracks the HBT corner.
-     - Open. Not built.
+     - Open. Not built. The detector bench is that loop-open run at 0.3 V of collector swing, code 16, on today's detector:
+       11.35 uA at tt, 9.02 uA at slow_cold, 6.72 uA at slow_hot and 20.21 uA at fast_cold (CI run of 81c3fb1), so the slow
+       corners deliver 0.45 and 0.33 times fast_cold against at least 1.15.
    * - R30
      - vb_out's own pole (about 150 ohm on 1 pF) takes 0.42 ns to 0.58 ns to settle open-loop, which the settling
        budget left out.
