@@ -215,7 +215,10 @@ design carries, and the test or run that covers it. Results name the run that pr
        budget left out.
      - serious
      - Open-loop settling of vb_out within 0.15 ns, with the capacitance that mission mode does not need taken off.
-     - Open. The fitted open-loop time constants of the envelope bench give the present figure (bench run time notes).
+     - Open. The vb_out_step bench of the records configuration (40 uA into ib_output, loop open, no drive, extracted core,
+       outside CI) gives the present figure: 10% settling 0.64 ns at slow_cold and 0.53 ns at fast_cold (0.60 ns at tt,
+       0.68 ns at slow_hot), time constants of 0.22 ns to 0.29 ns, against the 0.15 ns of its records row (adaptive bias
+       notes). Not met.
    * - R31
      - Line inductance in the stability benches alone would judge stability and compression on two circuits.
      - serious

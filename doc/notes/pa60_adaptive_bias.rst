@@ -322,3 +322,35 @@ so the envelope bench prints no loop gain at fast_cold (pending). Its fits at tt
 0.24 ns to 0.31 ns. At tt and -11 dBm a slower part of the closed response was still rising by
 0.2 mV/ns at the end of the 3 ns, which a first-order fit leaves out within its 5% residual, so the
 fitted T may read low where a second pole carries part of the loop's gain.
+
+Open-loop settling of vb_out
+----------------------------
+
+The loop's 1/(1 - T) stretches the open-loop response of vb_out, so the output pair's bias must
+first settle within 0.15 ns with the loop open. The vb_out_step records bench measures this. After
+the trim search it holds adaptive_en low through its 1 kohm, terminates rf_in in 50 ohm with no
+drive, and steps 40 uA into ib_output with a 10 ps edge 1 ns into the transient. The step is held
+for 3 ns, and the bench reads the 10% settling of the period-averaged vb_out, the time constant of
+a first-order fit over the held step, and the step's size. The transient runs with trapezoidal
+integration at steps of at most 2 ps. A fit whose rms residual exceeds 5% of its amplitude gives no
+time constant, and a lead that drifts by more than 2% of the step gives no figure at all.
+
+The figures below come from the extracted core (Magic extraction of pa60_core, with the trim
+comparator from its schematic), in the run of
+``signoff sim records/pa60_records.toml vb_out_step --corner slow_cold,fast_cold,tt,slow_hot -j 2``
+on a copy of cbdf430 with the bench added. The records row judges slow_cold and fast_cold only.
+
+.. table:: Open-loop step of vb_out, 40 uA into ib_output, extracted core
+
+   =========== ====== ============== ========== ==========
+   corner      code   settling (ns)  tau (ns)   step (mV)
+   =========== ====== ============== ========== ==========
+   slow_cold   25     0.642          0.271      6.37
+   fast_cold   8      0.525          0.220      5.63
+   tt          16     0.601          0.255      6.33
+   slow_hot    25     0.679          0.292      6.98
+   =========== ====== ============== ========== ==========
+
+The 0.15 ns bound is not met at any corner. The settling is close to 2.3 time constants at every
+corner, as a single pole gives (the fits leave a residual of under 1%), so the open-loop time
+constant must fall below about 65 ps, a quarter to a third of today's value.
