@@ -22,12 +22,20 @@ LINE_UM = {
 
 # the first case has no line, so it repeats the stability bench
 CASES = (
-    ("extracted", None, 1.0),
-    ("line_0p5", 0.5, 1.0),
-    ("line_1p0", 1.0, 1.0),
-    ("line_1p5", 1.5, 1.0),
-    ("line_1p0_cap_0p9", 1.0, 0.9),
-    ("line_1p0_cap_1p1", 1.0, 1.1),
+    ("extracted", None, 1.0, 0.0),
+    ("line_0p5", 0.5, 1.0, 0.0),
+    ("line_1p0", 1.0, 1.0, 0.0),
+    ("line_1p5", 1.5, 1.0, 0.0),
+    ("line_1p0_cap_0p9", 1.0, 0.9, 0.0),
+    ("line_1p0_cap_1p1", 1.0, 1.1, 0.0),
+
+    # damping study, resistance in ohms added to each drawn line
+    ("line_1p0_r3", 1.0, 1.0, 3.0),
+    ("line_1p0_r6", 1.0, 1.0, 6.0),
+    ("line_1p0_r12", 1.0, 1.0, 12.0),
+    ("line_1p0_r24", 1.0, 1.0, 24.0),
+    ("line_1p0_r12_cap_0p85", 1.0, 0.85, 12.0),
+    ("line_1p0_r12_cap_1p15", 1.0, 1.15, 12.0),
 )
 
 FIGURES = ("k_dm_min", "mu_dm_min", "k_cm_min", "mu_cm_min")
@@ -75,14 +83,14 @@ def main():
 
     figures = {}
     cpu = 0.0
-    for case, scale, area in CASES:
+    for case, scale, area, resistance in CASES:
         folder = corner.workdir / case
         folder.mkdir(exist_ok=True)
         if scale is None:
             netlist = extracted
         else:
             netlist = folder / "cells.spice"
-            netlist.write_text(insert_lines(text, LINE_UM, scale=scale, area=area))
+            netlist.write_text(insert_lines(text, LINE_UM, scale=scale, area=area, resistance=resistance))
         deck = stability_deck(f"* pa60 line sweep, {case}, {corner.name}", corner.header, netlist.resolve())
         before = os.times().children_user
         spice.run(deck, folder, "stability")

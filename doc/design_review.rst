@@ -152,7 +152,9 @@ design carries, and the test or run that covers it. Results name the run that pr
      - Open. The insertion (pa60meas.lines, unit-tested) is built and run once by the records configuration's line_sweep bench
        on the extracted core, outside CI: with the lines as drawn the differential K is 0.02 at tt, -3.30 at slow_cold, -2.65
        at slow_hot and 0.74 at fast_cold, mu below 1 at every corner, and half the inductance holds every corner (stability
-       notes). No bench of the amplifier's configuration applies it yet. Listed in pending as neutralization_inductance.
+       notes). An ideal series resistance of 3 ohm to 24 ohm in each line, with 0.85 to 1.15 times the capacitance, held
+       every corner in no case that was run (same notes), so damping alone does not mend it. No bench of the amplifier's
+       configuration applies the insertion yet. Listed in pending as neutralization_inductance.
    * - R21
      - The detector's base nets carry 28 fF of routing against 24 fF coupling capacitors, which halves its drive.
      - serious

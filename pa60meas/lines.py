@@ -71,14 +71,18 @@ def scaled_sizes(words, area):
     return out
 
 
-def insert_lines(text, lengths, scale=1.0, area=1.0):
+def insert_lines(text, lengths, scale=1.0, area=1.0, resistance=0.0):
     """Netlist text with a lossy line inductance in series with each listed capacitor of pa60_core.
 
     lengths maps (far net, line net) to the line length in um. The line goes on the line net's side
-    whatever the instance's pin order. area scales the capacitance of every listed capacitor.
+    whatever the instance's pin order. area scales the capacitance of every listed capacitor, and
+    resistance in ohms is added to the loss of every line.
     """
     scale = positive(scale, "inductance scale")
     area = positive(area, "capacitance scale")
+    if (isinstance(resistance, bool) or not isinstance(resistance, (int, float))
+            or not math.isfinite(resistance) or resistance < 0):
+        raise MeasurementError(f"series resistance must be a finite number of at least 0, got {resistance!r}")
     if not lengths:
         raise MeasurementError("no capacitor listed")
     for pair, length in lengths.items():
@@ -122,7 +126,7 @@ def insert_lines(text, lengths, scale=1.0, area=1.0):
             taken.add(new.lower())
 
         henry = length * HENRY_PER_UM * scale
-        ohm = 2 * math.pi * LINE_FREQUENCY * henry / LINE_Q
+        ohm = 2 * math.pi * LINE_FREQUENCY * henry / LINE_Q + resistance
         pin = 1 if words[1].lower() == near.lower() else 2
         capacitor = list(words)
         capacitor[pin] = end_node

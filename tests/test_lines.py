@@ -68,6 +68,20 @@ def test_longer_line_and_scale_give_more_inductance():
     assert float(half["RX2_line"][2]) == pytest.approx(line_loss(15e-12), rel=1e-6)
 
 
+def test_series_resistance_adds_to_loss():
+    elements = core_elements(insert_lines(NETLIST, LENGTHS, resistance=6.0))
+    assert float(elements["RX1_line"][2]) == pytest.approx(line_loss(20e-12) + 6.0, rel=1e-6)
+    assert float(elements["RX2_line"][2]) == pytest.approx(line_loss(30e-12) + 6.0, rel=1e-6)
+    assert float(elements["LX2_line"][2]) == pytest.approx(30e-12, rel=1e-6)
+    assert insert_lines(NETLIST, LENGTHS, resistance=0) == insert_lines(NETLIST, LENGTHS)
+
+
+@pytest.mark.parametrize("resistance", [-1.0, float("nan"), float("inf"), "6", None, True])
+def test_bad_resistance_fails(resistance):
+    with pytest.raises(MeasurementError):
+        insert_lines(NETLIST, LENGTHS, resistance=resistance)
+
+
 def test_capacitance_scale_sets_area():
     elements = core_elements(insert_lines(NETLIST, LENGTHS, area=1.1))
     for name in ("X1", "X2"):

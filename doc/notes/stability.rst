@@ -289,3 +289,69 @@ the neutralization capacitance does not recover the drawn lines. At 0.9 times th
 slow_hot holds (K 4.37, mu 1.009), and K and mu are below 1 at the other three corners. At 1.1 times the capacitance K and mu are below 1 at every corner.
 The common mode holds in every case, with K at least 2.57 and mu 1.136. Scales between 0.5 and 1
 were not run.
+
+Series resistance in the lines
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+To see whether damping the neutralization branch recovers the lines as drawn, the line_sweep bench
+also adds an ideal resistance in series with each of the four lines at scale 1, on top of the line's
+own loss. It carries 3, 6, 12 and 24 ohm at the drawn capacitance, and 12 ohm at 0.85 and 1.15 times
+the capacitance. The resistor is a plain SPICE element, not an rppd device, so its parasitic
+capacitance is absent. The sweep was run outside CI, with the bench and insertion as they now stand, on the
+core extracted by signoff from ``build/layout/pa60_core.gds``::
+
+   signoff sim records/pa60_records.toml line_sweep --corner tt,slow_cold,slow_hot,fast_cold -j 2
+
+The cases of the previous table gave the same figures in this run. The figures below come from the
+extracted layout with the lines added and are read as in the previous table. The last column says
+whether the differential K and mu are both above 1.
+
+.. table:: Extracted core with the drawn lines and a series resistance, K and mu
+
+   =========  ==========================  ==============  ===============  ============  =========  ============
+   corner     case                        K differential  mu differential  K common      mu common  differential
+   =========  ==========================  ==============  ===============  ============  =========  ============
+   tt         drawn lines, 3 ohm          -1.61 (120)     -0.808 (105.5)   6.84 (26)     1.136 (1)  fails
+   tt         drawn lines, 6 ohm          -1.38 (120)     0.082 (99.5)     6.93 (26)     1.136 (1)  fails
+   tt         drawn lines, 12 ohm         -0.35 (102.5)   0.829 (96.5)     7.12 (26)     1.136 (1)  fails
+   tt         drawn lines, 24 ohm         -1.34 (51.5)    0.649 (91.5)     7.50 (26)     1.136 (1)  fails
+   tt         12 ohm, 0.85 x capacitance  0.48 (47)       0.962 (48)       7.25 (26.5)   1.136 (1)  fails
+   tt         12 ohm, 1.15 x capacitance  -1.59 (59)      -0.924 (101.5)   7.03 (25.5)   1.136 (1)  fails
+   slow_cold  drawn lines, 3 ohm          -2.88 (120)     0.875 (99)       12.15 (26)    1.136 (1)  fails
+   slow_cold  drawn lines, 6 ohm          -0.43 (108)     0.950 (99)       12.29 (25.5)  1.136 (1)  fails
+   slow_cold  drawn lines, 12 ohm         0.67 (97)       0.987 (96)       12.56 (25.5)  1.136 (1)  fails
+   slow_cold  drawn lines, 24 ohm         -0.46 (51)      0.857 (51.5)     13.10 (25.5)  1.136 (1)  fails
+   slow_cold  12 ohm, 0.85 x capacitance  3.12 (48)       1.065 (120)      12.62 (26)    1.136 (1)  holds
+   slow_cold  12 ohm, 1.15 x capacitance  -1.27 (57.5)    -0.440 (92)      12.53 (25)    1.136 (1)  fails
+   slow_hot   drawn lines, 3 ohm          1.24 (104)      1.003 (106)      14.86 (25)    1.136 (1)  holds
+   slow_hot   drawn lines, 6 ohm          2.74 (98)       1.023 (105.5)    15.01 (25)    1.136 (1)  holds
+   slow_hot   drawn lines, 12 ohm         5.25 (93.5)     1.055 (101.5)    15.31 (25)    1.136 (1)  holds
+   slow_hot   drawn lines, 24 ohm         4.17 (88)       1.069 (1)        15.91 (25)    1.136 (1)  holds
+   slow_hot   12 ohm, 0.85 x capacitance  7.96 (49)       1.069 (1)        15.34 (25.5)  1.136 (1)  holds
+   slow_hot   12 ohm, 1.15 x capacitance  0.73 (94.5)     0.984 (93)       15.32 (24.5)  1.136 (1)  fails
+   fast_cold  drawn lines, 3 ohm          0.88 (104)      -0.952 (120)     2.74 (27)     1.136 (1)  fails
+   fast_cold  drawn lines, 6 ohm          -0.14 (120)     -0.969 (120)     2.80 (27)     1.136 (1)  fails
+   fast_cold  drawn lines, 12 ohm         -1.29 (120)     -0.983 (112.5)   2.92 (27)     1.136 (1)  fails
+   fast_cold  drawn lines, 24 ohm         -2.98 (50)      -1.011 (105)     3.16 (27)     1.136 (1)  fails
+   fast_cold  12 ohm, 0.85 x capacitance  -3.64 (44.5)    0.579 (50)       3.04 (27.5)   1.136 (1)  fails
+   fast_cold  12 ohm, 1.15 x capacitance  -2.08 (61)      -0.978 (120)     2.82 (26.5)   1.136 (1)  fails
+   =========  ==========================  ==============  ===============  ============  =========  ============
+
+No resistance that was run holds the differential K and mu above 1 at every corner. At the drawn
+capacitance only slow_hot holds, and it holds at every resistance. The tt, slow_cold and fast_cold
+corners fail at every resistance. The 12 ohm case comes closest at tt (K -0.35, mu 0.829) and at
+slow_cold (K 0.67, mu 0.987), and it was taken as the best of the four for the capacitance cases.
+At fast_cold the differential mu stays between -0.95 and -1.01 at 105 GHz to 120 GHz whatever the
+resistance. At 24 ohm the least K moves down to about 50 GHz at every corner except slow_hot.
+
+With 12 ohm and 0.85 times the capacitance, slow_cold and slow_hot hold, tt just fails (K 0.48 and
+mu 0.962 near 48 GHz) and fast_cold fails (K -3.64, mu 0.579 near 50 GHz), which is the failure of
+too little neutralization. With 12 ohm and 1.15 times the capacitance every corner fails. Because
+no resistance held every corner, no capacitance tolerance can be given, and the 0.9 and 1.1 times
+capacitance cases with a resistance were not run. The common mode holds in every case, with K at
+least 2.74 and mu 1.136.
+
+A series resistance also costs neutralization at 60 GHz. It puts the branch current partly in phase
+with the collector voltage, so less of the collector-base capacitance is cancelled at the carrier
+and the stage's gain and reverse isolation can be expected to fall. Gain, output power and compression with the added
+resistance were not run.
