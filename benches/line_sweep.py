@@ -29,6 +29,13 @@ CASES = (
     ("line_1p0_cap_0p9", 1.0, 0.9, 0.0),
     ("line_1p0_cap_1p1", 1.0, 1.1, 0.0),
 
+    # shorter crossings, and the capacitance window at half the drawn inductance
+    ("line_0p6", 0.6, 1.0, 0.0),
+    ("line_0p7", 0.7, 1.0, 0.0),
+    ("line_0p8", 0.8, 1.0, 0.0),
+    ("line_0p5_cap_0p9", 0.5, 0.9, 0.0),
+    ("line_0p5_cap_1p1", 0.5, 1.1, 0.0),
+
     # damping study, resistance in ohms added to each drawn line
     ("line_1p0_r3", 1.0, 1.0, 3.0),
     ("line_1p0_r6", 1.0, 1.0, 6.0),

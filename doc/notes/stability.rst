@@ -355,3 +355,52 @@ A series resistance also costs neutralization at 60 GHz. It puts the branch curr
 with the collector voltage, so less of the collector-base capacitance is cancelled at the carrier
 and the stage's gain and reverse isolation can be expected to fall. Gain, output power and compression with the added
 resistance were not run.
+
+Shorter crossings
+~~~~~~~~~~~~~~~~~
+
+The same bench also scales the lines to 0.6, 0.7 and 0.8 times their drawn inductance, and runs half
+the drawn inductance at 0.9 and 1.1 times the capacitance, which is the window that the
+neutralization must hold. The run was outside CI on the extracted core, with the bench as it now
+stands (``signoff sim records/pa60_records.toml line_sweep --corner tt,slow_cold,slow_hot,fast_cold
+-j 4``). The table gives the least differential K and mu over both codes from 1 to 120 GHz. The
+common mode held in every case.
+
+.. table:: Extracted core with shorter crossed lines, differential K and mu
+
+   =========  ==========================  ==============  ===============
+   corner     case                        K differential  mu differential
+   =========  ==========================  ==============  ===============
+   tt         0.5 x drawn lines           5.48 (104.5)    1.016 (120)
+   tt         0.6 x drawn lines           0.97 (120)      1.000 (120)
+   tt         0.7 x drawn lines           -1.16 (120)     0.981 (120)
+   tt         0.8 x drawn lines           -1.57 (120)     0.934 (109)
+   tt         0.5 x, 0.9 x capacitance    3.78 (48.5)     1.052 (120)
+   tt         0.5 x, 1.1 x capacitance    -1.76 (120)     0.973 (111)
+   slow_cold  0.5 x drawn lines           5.81 (100)      1.016 (120)
+   slow_cold  0.6 x drawn lines           2.04 (120)      1.003 (120)
+   slow_cold  0.7 x drawn lines           -1.70 (120)     0.990 (118.5)
+   slow_cold  0.8 x drawn lines           -3.35 (120)     0.969 (108)
+   slow_cold  0.5 x, 0.9 x capacitance    6.95 (49.5)     1.047 (120)
+   slow_cold  0.5 x, 1.1 x capacitance    -2.20 (120)     0.985 (109.5)
+   slow_hot   0.5 x drawn lines           8.99 (93.5)     1.031 (120)
+   slow_hot   0.6 x drawn lines           6.52 (97)       1.022 (120)
+   slow_hot   0.7 x drawn lines           4.21 (101.5)    1.012 (120)
+   slow_hot   0.8 x drawn lines           2.07 (110.5)    1.004 (120)
+   slow_hot   0.5 x, 0.9 x capacitance    10.15 (51.5)    1.052 (120)
+   slow_hot   0.5 x, 1.1 x capacitance    2.99 (101.5)    1.011 (120)
+   fast_cold  0.5 x drawn lines           1.48 (120)      1.004 (120)
+   fast_cold  0.6 x drawn lines           -0.45 (120)     0.969 (120)
+   fast_cold  0.7 x drawn lines           -0.22 (120)     0.344 (113)
+   fast_cold  0.8 x drawn lines           0.63 (116.5)    -0.942 (120)
+   fast_cold  0.5 x, 0.9 x capacitance    -1.39 (45.5)    0.835 (48.5)
+   fast_cold  0.5 x, 1.1 x capacitance    -0.42 (120)     -0.593 (111.5)
+   =========  ==========================  ==============  ===============
+
+Every corner holds only up to about half the drawn inductance, 13 pH to 15 pH a line, and
+fast_cold and tt fail already at 0.6 times. Even at half the inductance the capacitance window is
+narrower than 10% either side: fast_cold fails at both 0.9 and 1.1 times the capacitance, and tt
+and slow_cold at 1.1 times. Shorter crossings alone therefore cannot give the neutralization the
+margin that the redesign must show, and the output pair needs a neutralization whose branch
+inductance is far smaller than a crossed line of 13 um or more, or a stage that is stable without
+the exact cancellation.
