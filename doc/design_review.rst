@@ -176,7 +176,8 @@ design carries, and the test or run that covers it. Results name the run that pr
      - The tanks were tuned for the schematic, and the extracted core peaks at 54.5 GHz.
      - minor
      - Coils retuned on the extracted core with the line inductance.
-     - Open. Not built.
+     - Open. Not built. With the drawn lines inserted (lines_rf records bench, extracted core, outside CI) the gain
+       peaks at 57.5 GHz at tt instead of 54.6 GHz, still 2.5 GHz short of 60 GHz (output compression notes).
    * - R25
      - One unmeasurable figure voided the other figures of the same envelope run, so the loop gain printed nothing at
        tt and slow_hot.
@@ -226,8 +227,11 @@ design carries, and the test or run that covers it. Results name the run that pr
      - serious
      - One unit-tested insertion applied by every RF bench of the extracted core, with lengths from the layout script.
      - Open. The insertion is built and unit-tested (a longer crossing gives more inductance, a missing or repeated
-       capacitor fails), but only the records sweep applies it, with lengths copied from the layout notes. Listed in pending
-       as neutralization_inductance.
+       capacitor fails), but only records benches apply it, with lengths copied from the layout notes. The lines_rf
+       records bench ran ac and compress with and without the drawn lines on the extracted core, outside CI: the gain at
+       60 GHz rises by 1.1 dB at tt and 1.5 dB at slow_cold, the peak moves from 54.6 GHz to 57.5 GHz at tt, and OP1dB
+       falls by 1.1 dB at tt (1.07 to -0.03 dBm) and 1.0 dB at slow_cold (output compression notes). Listed in pending as
+       neutralization_inductance.
    * - R32
      - A fault on a row that misses cannot be counted, and windows alone cannot bring CI to its budget.
      - serious

@@ -401,3 +401,47 @@ to about 59 GHz without moving the 1 dB point. None of these changes was taken. 
 in the layout: the coupling capacitors placed beside the detector, so that the long line runs on
 the collector side, where the output balun absorbs its capacitance, and the coils retuned to the
 extracted capacitance.
+
+Neutralization lines on the extracted core
+------------------------------------------
+
+The extraction does not see the inductance of the crossed lines that feed the four neutralization
+capacitors. The lines_rf bench of the records configuration adds them to a copy of the extracted
+netlist with the drawn lengths and the insertion of the line_sweep bench (stability design notes),
+scaled by its ``--scale`` argument, where 0 leaves the netlist as extracted. It then runs the trim
+search, the ac sweep of the ac testbench and the compression search of the compress testbench on
+that copy. The gain peak is the largest transducer gain from 40 GHz to 80 GHz, refined by a parabola
+through its neighbours, and the bench fails if the largest gain lies on either end of that band.
+
+The two cases were run outside CI on the code of 5e63aee with this bench added, with pa60_core extracted by signoff from
+``build/layout/pa60_core.gds`` and pa60_trim_comparator from its schematic::
+
+   signoff sim records/pa60_records.toml lines_rf_none --corner slow_cold,tt -j 2
+   signoff sim records/pa60_records.toml lines_rf_drawn --corner slow_cold,tt -j 2
+
+Every run completed, with trim codes 16 at tt and 25 at slow_cold in both cases. Each corner took
+about 4 minutes of simulation CPU. The figures below come from the extracted layout.
+
+.. table:: Extracted core with and without the drawn lines
+
+   ========= ============ ============== ================== ============= =============
+   corner    lines        gain at 60 GHz peak               OP1dB below   OP1dB above
+   ========= ============ ============== ================== ============= =============
+   tt        none         21.77 dB       22.87 dB, 54.6 GHz 1.07 dBm      1.07 dBm
+   tt        drawn        22.89 dB       23.14 dB, 57.5 GHz -0.03 dBm     0.01 dBm
+   slow_cold none         18.97 dB       20.36 dB, 53.7 GHz -1.11 dBm     -1.10 dBm
+   slow_cold drawn        20.46 dB       20.95 dB, 56.6 GHz -2.11 dBm     -2.11 dBm
+   ========= ============ ============== ================== ============= =============
+
+The lines move the gain peak up by about 2.9 GHz at both corners, which brings it closer to 60 GHz
+but does not reach it. The gain at 60 GHz rises by 1.1 dB at tt and by 1.5 dB at slow_cold, and it
+then lies within 0.5 dB of the peak. The output 1 dB point falls by 1.1 dB at tt and by 1.0 dB at
+slow_cold, so the input 1 dB point falls by 2.2 dB (-19.67 dBm to -21.89 dBm) and by 2.5 dB
+(-19.05 dBm to -21.54 dBm). The sweeps from below and from above agree within 0.05 dB in every
+case.
+
+The stability sweep reads the differential K and mu below 1 with the drawn lines at both corners,
+but no oscillation was seen in the compress transients, which are terminated in 50 ohm at both
+ports. In the last trial from above of one of these runs, the output over its last 1 ns carries no
+tone away from the harmonics of 60 GHz stronger than -84 dBc. That reading was taken once, by hand,
+from the waveform, is not part of the bench, and was not repeated for the other runs.
