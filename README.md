@@ -125,6 +125,6 @@ bash .ci/run     # the tests: unit tests, then signoff run on every configuratio
 | pa60meas | measurement code used by the benches (Fourier, compression search, loop gain, stability factors, trim) |
 | signoff | the sign-off configurations of the amplifier and of the drawn core, the locked limits and the pending list |
 | crossings | a configuration of the process crossings, run outside CI by `make crossings` |
-| records | a configuration for records outside CI, such as the adaptive bench on chosen mismatch seeds |
+| records | a configuration for records outside CI, such as the adaptive bench on chosen mismatch seeds, the neutralization-line sweeps (line_sweep, lines_rf) and vb_out's open-loop step (vb_out_step) |
 | doc | the datasheet and its generators, design notes, the review table, the trim notes, the 60-sample trim record and the crossings |
 | tests | unit tests of the measurement code and planted faults |
