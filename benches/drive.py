@@ -117,6 +117,7 @@ def main():
         "code": code,
     })
 
+
 if __name__ == "__main__":
     try:
         main()
