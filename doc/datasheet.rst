@@ -78,8 +78,9 @@ The table lists every row of the amplifier's configuration with its limit and th
 corner, from the whole CI run named in its first line. Where a row has mismatch samples or several
 supplies and temperatures, the cell gives their range. Every transistor figure is from the extracted
 core, the model rows from the envelope model fitted at the same corner, and the logic and flow rows
-from RTL and the routed logic. The sign-off command's own table labels the rows "schematic", which is
-wrong for these runs (listed in the pending file as netlist_label).
+from RTL and the routed logic. The sign-off command's own table labels the rows "schematic" because the
+trim comparator, which every bench holds, has no layout. The specification places it outside the drawn
+core, so it is simulated from its schematic netlist beside the extracted core.
 
 .. include:: datasheet_rows.rst
 

@@ -18,7 +18,7 @@ rf_in -> [input balun] -> [driver] -> [interstage] -> [output pair] -> [output b
 
 ## Results
 
-Every bench of the amplifier's configuration simulates the drawn core `pa60_core` from its extracted layout (capacitance only), with the trim comparator and the top level's coils as netlists. Every figure below comes from the clean-clone CI run of commit 81c3fb1 (`.ci/run` with an empty HOME, `signoff run signoff/pa60.toml` whole), on the extracted core. The model rows of that run had shorter closed-loop holds in the model's staircase, which were taken back after it (see below). signoff's own table labels these rows "on the schematic", while the netlist in every run folder (`cells.spice`) is the extracted core. Rows marked pending are in `signoff/pending` with their reasons. Every RF bench trims at 27 C and 1.2 V first and then measures at the corner.
+Every bench of the amplifier's configuration simulates the drawn core `pa60_core` from its extracted layout (capacitance only), with the trim comparator and the top level's coils as netlists. Every figure below comes from the clean-clone CI run of commit 81c3fb1 (`.ci/run` with an empty HOME, `signoff run signoff/pa60.toml` whole), on the extracted core. The model rows of that run had shorter closed-loop holds in the model's staircase, which were taken back after it (see below). signoff's own table labels these rows "on the schematic" because one cell of every bench, the trim comparator, has no layout. The specification places it outside the drawn core, so it is simulated from its schematic netlist, while the core in every run folder's `cells.spice` is extracted. Rows marked pending are in `signoff/pending` with their reasons. Every RF bench trims at 27 C and 1.2 V first and then measures at the corner.
 
 | row (bench) | limit | tt | slow_cold | slow_hot | fast_cold | status |
 |---|---|---|---|---|---|---|
