@@ -149,12 +149,13 @@ wrdata {name}.txt {" ".join(saves)}
     return deck, list(starts[1:]) + [t_end], ["src", "rf_out", "ivcc"] + list(nodes)
 
 
-def measure_window(data, t_end, periods, differential=None, peak=None):
+def measure_window(data, t_end, periods, differential=None, peak=None, trough=None):
     """Fundamental powers, gain and phase over whole periods ending at t_end.
 
     differential: dict of name to a node pair, read as the pair's fundamental
     against the source in dB; peak: dict of name to a node pair, read as the
-    largest difference of the pair over the window.
+    largest difference of the pair over the window; trough: the same, read as
+    the smallest difference.
     """
     t = data["x"]
     src_amp, src_phase = harmonic(t, data["src"], F0, t_end, periods)
@@ -177,23 +178,30 @@ def measure_window(data, t_end, periods, differential=None, peak=None):
         result[name] = 20 * math.log10(amp / src_amp)
     for name, (high, low) in (peak or {}).items():
         result[name] = float(np.max(data[high][mask] - data[low][mask]))
+    for name, (high, low) in (trough or {}).items():
+        result[name] = float(np.min(data[high][mask] - data[low][mask]))
     return result
 
 
 def run_levels(corner, code, levels_dbm, name, hold=0.5e-9, periods=18, adaptive=True,
-               differential=None, peak=None, step=COMPRESSION_STEP):
-    """One transient through the input levels; a measurement at the end of each hold."""
+               differential=None, peak=None, step=COMPRESSION_STEP, trough=None, last=None):
+    """One transient through the input levels; a measurement at the end of each hold.
+
+    last: function of the traces and the end of the last hold, whose figures join the last result.
+    """
     nodes = []
-    for pair in list((differential or {}).values()) + list((peak or {}).values()):
+    for pair in [*(differential or {}).values(), *(peak or {}).values(), *(trough or {}).values()]:
         nodes += [node for node in pair if node not in nodes]
     deck, windows, columns = rf_deck(corner, code, levels_dbm, hold, adaptive, nodes, step)
     corner.run(deck, name)
     data = spice.read_wrdata(corner.workdir / "rf.txt", columns)
     results = []
     for t_end in windows:
-        result = measure_window(data, t_end, periods, differential, peak)
+        result = measure_window(data, t_end, periods, differential, peak, trough)
         result["pdc_w"] = result["idc_a"] * corner.vdd
         results.append(result)
+    if last:
+        results[-1].update(last(data, windows[-1]))
     return results
 
 

@@ -74,3 +74,69 @@ def largest_tone(t, v, t_start, t_end, f_low, f_high, pad=8):
     amplitude = 2 * np.abs(spectrum[band]) / window.sum()
     i = int(np.argmax(amplitude))
     return float(amplitude[i]), float(freq[band][i])
+
+
+def blackman_harris(count):
+    """Four-term Blackman-Harris weights in periodic form, sidelobes 92 dB down and a main lobe 4 bins a side."""
+    x = 2 * np.pi * np.arange(count) / count
+    return 0.35875 - 0.48829 * np.cos(x) + 0.14128 * np.cos(2 * x) - 0.01168 * np.cos(3 * x)
+
+
+def cubic_resample(t, v, grid):
+    """Values at grid from the Lagrange cubic through the four trace points around each."""
+    first = np.clip(np.searchsorted(t, grid, side="right") - 2, 0, t.size - 4)
+    out = np.zeros(grid.shape)
+    for j in range(4):
+        term = v[first + j]
+        for m in range(4):
+            if m != j:
+                term = term * (grid - t[first + m]) / (t[first + j] - t[first + m])
+        out += term
+    return out
+
+
+def spur_dbc(t, v, freq, t_end, periods, f_low, f_high, guard, points_per_period=64, pad=8):
+    """Largest tone in f_low..f_high away from every harmonic of freq, in dB against the fundamental.
+
+    The window is a whole number of periods ending at t_end. Bins within guard of a harmonic, DC
+    included, are left out, so guard must cover the main lobe of the window. Returns the level in
+    dBc and the frequency of that tone.
+    """
+    t, v = _check_trace(t, v)
+    if not (freq > 0 and periods >= 1 and guard > 0):
+        raise MeasurementError("frequency, period count and guard must be positive")
+    span = periods / freq
+    if guard < 4 / span:
+        raise MeasurementError(f"guard {guard / 1e9:.3g} GHz lies inside the window's main lobe, "
+                               f"{4 / span / 1e9:.3g} GHz either side")
+    if not 0 < f_low < f_high < points_per_period * freq / 2:
+        raise MeasurementError(f"band {f_low:.4g}..{f_high:.4g} Hz is empty or above half the sampling rate")
+    t_start = t_end - span
+    if t_start < t[0] - 1e-18 or t_end > t[-1] + 1e-18:
+        raise MeasurementError(
+            f"window {t_start:.4g}..{t_end:.4g} s lies outside the trace {t[0]:.4g}..{t[-1]:.4g} s")
+    inside = t[(t >= t_start) & (t <= t_end)]
+    if inside.size < 2 or max(np.diff(inside).max(), inside[0] - t_start, t_end - inside[-1]) > 1 / (8 * f_high):
+        raise MeasurementError(f"the trace has fewer than 8 points a period at {f_high / 1e9:.4g} GHz in the window")
+
+    # Linear interpolation of a 0.25 ps trace onto another grid leaves beat tones near -70 dBc, so the
+    # trace is resampled with cubics. At a whole number of points a period, harmonics beyond half the
+    # sampling rate fold onto harmonics.
+    count = int(round(periods * points_per_period))
+    grid = t_start + np.arange(count) * span / count
+    samples = cubic_resample(t, v, grid)
+    window = blackman_harris(count)
+    samples = samples - np.sum(samples * window) / window.sum()
+    spectrum = np.fft.rfft(samples * window, n=pad * count)
+    freqs = np.fft.rfftfreq(pad * count, span / count)
+    amplitude = 2 * np.abs(spectrum) / window.sum()
+
+    fundamental = amplitude[np.abs(freqs - freq) <= guard].max()
+    if not fundamental > 0:
+        raise MeasurementError("no fundamental in the window")
+    offset = np.abs(freqs - freq * np.round(freqs / freq))
+    band = (freqs >= f_low) & (freqs <= f_high) & (offset > guard)
+    if not band.any():
+        raise MeasurementError("no frequency bin in the band away from the harmonics")
+    i = int(np.argmax(amplitude[band]))
+    return float(20 * np.log10(amplitude[band][i] / fundamental)), float(freqs[band][i])
