@@ -5,10 +5,11 @@ from typing import NamedTuple
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from rfbench import F0, LOAD_OHMS, RF_OPTIONS, RF_STEP, Corner, fixture, rf_source  # noqa: E402
+from rfbench import F0, LOAD_OHMS, RF_OPTIONS, RF_STEP, Corner, fixture, rf_source, run_levels  # noqa: E402
 from trim_search import search  # noqa: E402
 
 from pa60meas import spice  # noqa: E402
+from pa60meas.compression import at_compression  # noqa: E402
 from pa60meas.errors import MeasurementError  # noqa: E402
 from pa60meas.fourier import harmonic, power_dbm  # noqa: E402
 from pa60meas.loopgain import fit_step, largest, loop_gain_from_fits, step_settling, whole_period_mean  # noqa: E402
@@ -50,23 +51,58 @@ class Segment(NamedTuple):
 # rise in drive, whose slow tail rises and outweighs the release's. Open, the drive moves the bias
 # only through the output pair's base current, and the release's fast tail shares the response's
 # time constant, so it costs amplitude rather than rate.
-CLOSED = [
-    Segment(-20, 0.8e-9, False),
-    Segment(-8, 1.2e-9, False),
-    Segment(-20, 1.2e-9, True),
-    Segment(-15, 1.0e-9, True),
-    Segment(-11, 1.0e-9, True),
-    Segment(-8, 1.0e-9, True),
-]
-OPEN = [
-    Segment(-20, 0.6e-9, True),
-    Segment(-15, 0.8e-9, True),
-    Segment(-11, 0.8e-9, True),
-    Segment(-8, 0.8e-9, True),
-]
-# -8 dBm in takes the output into compression (8.5 dBm out at tt, 10.3 dBm at fast_cold)
-DRIVES_DBM = (-20, -15, -11, -8)
 STEPS = {"up": 1, "down": 2}
+
+# The drives run from -20 dBm to the top of each corner, which a rising staircase finds where the gain
+# is 5 dB compressed, about 1 dB under saturation. At 3 dB the inert loop of slow_hot moves vb_out by
+# about 1 mV, too little to judge a settling. The staircase's short holds leave the bias unsettled.
+BOTTOM_DBM = -20.0
+STAIR_DBM = (-40.0, -16.0, -8.0, 0.0)
+STAIR_HOLD = 0.5e-9
+TOP_COMPRESSION_DB = 5.0
+# the top must lie far enough above the bottom to leave three distinct drives between them
+MIN_SPAN_DB = 3.0
+
+
+def top_drive(corner, code, name):
+    """Input level at which the closed loop's staircase is TOP_COMPRESSION_DB compressed."""
+    results = run_levels(corner, code, list(STAIR_DBM), f"{name}_staircase", STAIR_HOLD, WINDOW_PERIODS,
+                         step=RF_STEP)
+    for level, result in zip(STAIR_DBM, results):
+        print(f"staircase {level:6.1f} dBm: output {result['pout_dbm']:.2f} dBm, gain {result['gain_db']:.2f} dB")
+    return top_from_staircase(STAIR_DBM, [result["gain_db"] for result in results])
+
+
+def top_from_staircase(levels, gains):
+    """Level where the gain lies TOP_COMPRESSION_DB below the first level's, interpolated in compression."""
+    if len(levels) != len(gains) or len(levels) < 3:
+        raise MeasurementError("the staircase needs a small-signal level and two more, each with its gain")
+    top, _ = at_compression([(level, gain, level) for level, gain in zip(levels[1:], gains[1:])], gains[0],
+                            TOP_COMPRESSION_DB)
+    if top - BOTTOM_DBM < MIN_SPAN_DB:
+        raise MeasurementError(f"the top drive {top:.2f} dBm lies within {MIN_SPAN_DB} dB of {BOTTOM_DBM} dBm")
+    return round(top, 2)
+
+
+def drive_plan(top):
+    """Four drives evenly spaced in dB from BOTTOM_DBM to top, and the segments of both loops."""
+    drives = tuple(round(BOTTOM_DBM + k * (top - BOTTOM_DBM) / 3, 2) for k in range(4))
+    bottom, lower, upper, top = drives
+    closed = [
+        Segment(bottom, 0.8e-9, False),
+        Segment(top, 1.2e-9, False),
+        Segment(bottom, 1.2e-9, True),
+        Segment(lower, 1.0e-9, True),
+        Segment(upper, 1.0e-9, True),
+        Segment(top, 1.0e-9, True),
+    ]
+    opened = [
+        Segment(bottom, 0.6e-9, True),
+        Segment(lower, 0.8e-9, True),
+        Segment(upper, 0.8e-9, True),
+        Segment(top, 0.8e-9, True),
+    ]
+    return closed, opened, drives
 
 
 class Schedule:
@@ -101,11 +137,11 @@ def check_segments(closed, opened, steps, drives):
             if segment.settle <= 0 or (segment.pulsed and segment.settle < LEAD + PERIOD):
                 raise MeasurementError(f"{mode} segment {index} settles too briefly for its step's lead")
             if segment.pulsed and segment.drive not in drives:
-                raise MeasurementError(f"{mode} segment {index} pulses at {segment.drive} dBm, which is not measured")
+                raise MeasurementError(f"{mode} segment {index} pulses at {segment.drive:g} dBm, which is not measured")
         for drive in drives:
             count = sum(s.pulsed and s.drive == drive for s in segments)
             if count != 1:
-                raise MeasurementError(f"drive {drive} dBm needs one {mode}-loop pulse, not {count}")
+                raise MeasurementError(f"drive {drive:g} dBm needs one {mode}-loop pulse, not {count}")
     for name, index in steps.items():
         if not 0 < index < len(closed):
             raise MeasurementError(f"the step {name} must lie between two closed-loop segments")
@@ -193,7 +229,7 @@ def loop_gains(runs, drives, name):
     (closed_data, closed_schedule), (open_data, open_schedule) = runs
     gains = {}
     for drive in drives:
-        line = f"drive {drive} dBm:"
+        line = f"drive {drive:g} dBm:"
         try:
             pin, pout = drive_powers(closed_data, closed_schedule.t_on(closed_schedule.pulse(drive)))
             _, pout_open = drive_powers(open_data, open_schedule.t_on(open_schedule.pulse(drive)))
@@ -202,11 +238,11 @@ def loop_gains(runs, drives, name):
             line += f" emitter step closed {describe(closed)};"
             opened = fit_pulse(open_data, open_schedule, drive)
             line += f" open {describe(opened)};"
-            gains[f"{drive} dBm"] = loop_gain_from_fits(opened, closed)
+            gains[f"{drive:g} dBm"] = loop_gain_from_fits(opened, closed)
         except MeasurementError as error:
             print(f"{line} loop gain not measured: {plain(error)}")
             continue
-        print(f"{line} loop gain {gains[f'{drive} dBm']:.4f}")
+        print(f"{line} loop gain {gains[f'{drive:g} dBm']:.4f}")
     return print_largest(gains, len(drives), name, "no loop gain at {} of {} drives", "largest loop gain at {}")
 
 
@@ -225,7 +261,7 @@ def settling(data, schedule, steps, name, step_name):
         try:
             before = whole_period_mean(data["x"], data["vb_out"], t_step - RAMP / 2, WINDOW_PERIODS, PERIOD)
             after = whole_period_mean(data["x"], data["vb_out"], t_last, WINDOW_PERIODS, PERIOD)
-            print(f"step {step} from {low} to {high} dBm: vb_out from {before:.4f} V to {after:.4f} V,"
+            print(f"step {step} from {low:g} to {high:g} dBm: vb_out from {before:.4f} V to {after:.4f} V,"
                   f" judged over {(t_last - t_step) * 1e9:.2f} ns")
             if abs(after - before) < MIN_STEP:
                 raise MeasurementError(f"the step moved vb_out by {abs(after - before) * 1e3:.2f} mV,"
@@ -239,13 +275,22 @@ def settling(data, schedule, steps, name, step_name):
                                         "slowest settling on the step {}", scale=1e9)
 
 
-def run(closed, opened, steps, drives, name, title, figures):
-    """Trim, the closed- and open-loop transients and their figures; the number of figures printed."""
-    check_segments(closed, opened, steps, drives)
+def run(plan, steps, name, title, figures):
+    """Trim, the drive plan, the closed- and open-loop transients and their figures; the number of figures printed.
+
+    plan is the segments of both loops and their drives, or a function of the corner and code that returns them.
+    """
     corner = Corner()
     code = search(corner)
     cpu = corner.cpu_seconds
     print(f"cpu {cpu:.1f} s in the trim search")
+    if callable(plan):
+        plan = plan(corner, code)
+        print(f"cpu {corner.cpu_seconds - cpu:.1f} s in the drive plan")
+        cpu = corner.cpu_seconds
+    closed, opened, drives = plan
+    print("drives " + ", ".join(f"{drive:g}" for drive in drives) + " dBm")
+    check_segments(closed, opened, steps, drives)
 
     runs = []
     for segments, mode in ((closed, True), (opened, False)):
@@ -261,9 +306,9 @@ def run(closed, opened, steps, drives, name, title, figures):
     return printed
 
 
-def main(closed, opened, steps, drives, name, title, figures):
+def main(plan, steps, name, title, figures):
     try:
-        printed = run(closed, opened, steps, drives, name, title, figures)
+        printed = run(plan, steps, name, title, figures)
     except MeasurementError as error:
         raise SystemExit(f"{name} bench failed: {error}") from None
     if not printed:
@@ -271,5 +316,6 @@ def main(closed, opened, steps, drives, name, title, figures):
 
 
 if __name__ == "__main__":
-    main(CLOSED, OPEN, STEPS, DRIVES_DBM, "envelope", "* pa60 adaptive bias: drive steps and injected current",
+    main(lambda corner, code: drive_plan(top_drive(corner, code, "envelope")), STEPS, "envelope",
+         "* pa60 adaptive bias: drive steps and injected current",
          {"loop_gain": "loop_gain", "settling": "settle_ns", "step": "settle_{}_ns"})

@@ -26,6 +26,6 @@ DRIVES_DBM = (-26, -24, -22)
 STEPS = {"up": 1, "down": 2}
 
 if __name__ == "__main__":
-    main(CLOSED, OPEN, STEPS, DRIVES_DBM, "envelope_samples",
+    main((CLOSED, OPEN, DRIVES_DBM), STEPS, "envelope_samples",
          "* pa60 adaptive bias: loop gain at three drives and settling",
          {"loop_gain": "loop_gain_max", "settling": "settling_ns", "step": "settling_{}_ns"})

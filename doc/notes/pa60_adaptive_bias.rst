@@ -354,3 +354,45 @@ on a copy of cbdf430 with the bench added. The records row judges slow_cold and 
 The 0.15 ns bound is not met at any corner. The settling is close to 2.3 time constants at every
 corner, as a single pole gives (the fits leave a residual of under 1%), so the open-loop time
 constant must fall below about 65 ps, a quarter to a third of today's value.
+
+Drives of the envelope bench
+----------------------------
+
+The envelope bench used to step between fixed drives of -20 dBm and -8 dBm at every corner. At
+slow_hot, whose gain is 6.5 dB below tt, those steps moved vb_out by 1.2 mV and 1.4 mV, under the
+2 mV that a settling judgement needs, while at fast_cold -8 dBm drove the output 7 dB into
+compression and the open-loop fit there was refused. The bench now finds each corner's top drive in
+the same run. After the trim search a rising staircase with the loop closed (-40, -16, -8 and 0 dBm,
+0.5 ns each, 1 ps steps) gives the gain at each level, and the top is the drive at which the gain is
+5 dB below its small-signal value, interpolated between the two levels either side. The four drives
+are then spaced evenly in dB from -20 dBm to that top. At 3 dB of compression the inert loop of
+slow_hot moves vb_out by about 1 mV, so the top is taken deeper, about 1 dB under saturation.
+
+The figures below are single runs of `signoff sim signoff/pa60.toml envelope --corner X -j 1` on the
+extracted core, on a loaded machine (five runs at once), with the bench as committed.
+
+.. table:: Envelope bench with the top drive found at each corner, extracted core
+
+   =========== ================ ============= ============= =============== ===============
+   corner      top drive (dBm)  output (dBm)  loop gain     settling (ns)   vb_out step (mV)
+   =========== ================ ============= ============= =============== ===============
+   tt          -7.97            8.46          0.228         0.743           8.1
+   slow_cold   -6.83            7.08          0.133         0.713           5.3
+   slow_hot    -3.82            6.73          0.076         0.870           -3.9
+   fast_cold   -13.32           9.52          0.332         0.693           18.7
+   =========== ================ ============= ============= =============== ===============
+
+Every corner now prints both figures. The output column is the closed loop's at the top drive, and
+the vb_out step is the step up from -20 dBm. At slow_hot vb_out falls with drive, because the
+output pair's base current outgrows the detector's current there. The staircase costs 54 s to 81 s
+of cpu at these loads, about a tenth of the run.
+
+At fast_cold the fits at the new drives are first order within the bench's 5% (open 0.5% to 1.0%,
+closed 1.7% to 4.1%) with trapezoidal steps of 1 ps, so the bench keeps that integration. The same
+run with gear integration read the output 0.4 dB to 0.8 dB lower at every drive, because gear at 60
+points a period damps the carrier, left the closed fits' residuals at 1.0% to 3.7%, and took 40%
+more cpu in the closed-loop transient (618 s against 442 s at the same load). The loop gains of the
+two runs differ by up to 0.11 at a drive (0.332 against 0.292 at -17.77 dBm), which is the spread
+that the closed fits' residual allows, and the largest reads 0.332 and 0.343. envelope_samples keeps
+its fixed drives of -26 dBm to -22 dBm, which lie around the nominal peak of the loop gain at
+fast_cold, and its fits were not refused.
