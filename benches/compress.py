@@ -23,6 +23,9 @@ TOLERANCE_DB = 0.1
 DOWN_HALF_WIDTH_DB = 0.3
 MAX_STEPS = 6
 DRIVER = {"driver_db": DRIVER_COLLECTORS}
+# 10 dB above the 1 dB point the output still rose 0.65 dB per dB of drive at tt and slow_cold, so the
+# saturated trial lies 20 dB above it
+SATURATION_DB = 20.0
 
 
 def bracket(gain_at, center, small_signal_gain, half_width=1.0, shifts=3):
@@ -97,10 +100,32 @@ def compression(corner, code, adaptive=True, tag="compress"):
     return small, points["up"], points["down"]
 
 
+def saturation(corner, code, level):
+    """Windows at the approach level and at a drive deep in saturation, reached as the trials are."""
+    return run_levels(corner, code, [level - APPROACH_DB, level], "compress_saturation",
+                      [APPROACH_HOLD, TRIAL_HOLD], PERIODS)
+
+
 def main():
     corner = Corner()
     code = search(corner)
     small, up, down = compression(corner, code)
+
+    # saturated output
+    level = up["requested"] + SATURATION_DB
+    before = corner.cpu_seconds
+    approach, saturated = saturation(corner, code, level)
+    saturation_cpu = corner.cpu_seconds - before
+    print(f"saturation: {level:.3f} dBm requested, {saturated['pin_dbm']:.3f} dBm input,"
+          f" {saturated['pout_dbm']:.3f} dBm output, gain {saturated['gain_db']:.3f} dB"
+          f" ({small['gain_db'] - saturated['gain_db']:.2f} dB below small-signal),"
+          f" supply {saturated['idc_a'] * 1e3:.2f} mA")
+    # the approach window closes 0.3 ns after the ramp from zero drive, before the bias loop has
+    # settled, so this rise also holds the bias change between the two windows
+    print(f"saturation: output rose {saturated['pout_dbm'] - approach['pout_dbm']:.3f} dB over the last"
+          f" {saturated['pin_dbm'] - approach['pin_dbm']:.2f} dB of drive, supply"
+          f" {approach['idc_a'] * 1e3:.2f} mA in the approach window")
+    print(f"saturation trial cpu {saturation_cpu:.1f} s")
 
     driver_drop = small["driver_db"] - up["driver_db"]
     print(f"small-signal gain {small['gain_db']:.3f} dB at {small['pin_dbm']:.2f} dBm input")
@@ -113,6 +138,7 @@ def main():
         "op1db_down_dbm": down["pout_dbm"],
         "updown_db": up["pout_dbm"] - down["pout_dbm"],
         "ip1db_dbm": up["pin_dbm"],
+        "psat_dbm": saturated["pout_dbm"],
         "driver_drop_db": driver_drop,
         "code": code,
     })

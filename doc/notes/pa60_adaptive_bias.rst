@@ -368,8 +368,8 @@ the same run. After the trim search a rising staircase with the loop closed (-40
 are then spaced evenly in dB from -20 dBm to that top. At 3 dB of compression the inert loop of
 slow_hot moves vb_out by about 1 mV, so the top is taken deeper, about 1 dB under saturation.
 
-The figures below are single runs of `signoff sim signoff/pa60.toml envelope --corner X -j 1` on the
-extracted core, on a loaded machine (five runs at once), with the bench as committed.
+The figures below are single runs of ``signoff sim signoff/pa60.toml envelope --corner X -j 1`` on the
+extracted core, on a loaded machine (five runs at once), with the drive plan as committed.
 
 .. table:: Envelope bench with the top drive found at each corner, extracted core
 
