@@ -242,3 +242,80 @@ design carries, and the test or run that covers it. Results name the run that pr
        layout script) is caught by the project row detector_current: 1.8 uA to 2.1 uA with it against 6.7 uA to 20.2 uA
        without (limit at least 5 uA), in single runs of the detector bench at the four corners, and 1.79 uA to 2.06 uA over the four corners in the CI
        run of 9bf1ccd. Its entries on adaptive_gain and on the model's adaptive gain wait in pending until those rows pass.
+   * - R33
+     - The pending list called signoff's "schematic" label a tool fault, while the label is right: the trim comparator,
+       which every bench holds and which the specification places outside the drawn core, has no layout.
+     - minor
+     - The pending row says what is simulated from a schematic and why, and the README and the datasheet say the same.
+     - Done. The row netlist_label lost "tool:" and names the comparator; the README's results section and the
+       datasheet's results table say that the comparator is simulated from its schematic netlist beside the extracted
+       core. The label clears when the comparator is drawn, which is beyond the specification.
+   * - R34
+     - The output stage saturates at 8.19 dBm at slow_cold on the extracted core, because the ballast carries the
+       class-AB average current, so no bias loop can bring the 1 dB point to 6 dBm with margin. No bench printed Psat.
+     - serious
+     - Psat printed at every corner as a project stretch row of 8.7 dBm, and the lowest collector-emitter voltage at
+       6 dBm out; the ballast's idle drop halved on twice the instances.
+     - Figures built: the compress bench reads Psat from one trial 20 dB above its 1 dB point (the output rose
+       0.07 dB over the last 3 dB of drive at slow_cold), and the drive bench reads the lowest collector-emitter voltage
+       over all 16 output transistors at 6 dBm out. Single runs on the extracted core: Psat 8.24 dBm at slow_cold
+       (stretch row psat missed), lowest Vce 0.313 V at slow_cold and 0.473 V at fast_cold against the budget of
+       0.35 V. The redesign is open (output headroom issue).
+   * - R35
+     - At fast_cold the envelope bench refused its open-loop fit at -8 dBm in because of a 40 GHz tone that the
+       integration makes, so bias_loop_gain printed nothing at the corner where the loop is strongest. No bench looked
+       for a tone that only drive starts.
+     - serious
+     - Envelope fits integrated where they need it so that they are first order, and a tone figure at 6 dBm out.
+     - With the top drive found at each corner (R36) the fits at fast_cold are first order with trapezoidal steps of
+       1 ps (rms residual 0.5% to 1.0% open, 1.7% to 4.1% closed, against 5%), and bias_loop_gain prints there (0.33,
+       single run). Gear at 1 ps was run at fast_cold and not adopted: it read the output 0.4 dB to 0.8 dB low and cost
+       40% more cpu (adaptive bias notes). The drive bench reports the largest tone of rf_out that is not a harmonic,
+       10 GHz to 170 GHz, from its own trials, as the project row drive_spur (at most -60 dBc): -83.3 dBc at slow_cold and
+       -80.5 dBc at fast_cold, both at 40.75 GHz (single runs). Unit tests read known tones within 0.1 dB beside a carrier
+       and its harmonics. Not yet run on the netlist with the line inductance, which no bench of the amplifier applies.
+   * - R36
+     - The envelope bench's drives were fixed at -20 to -8 dBm, so at slow_hot the steps moved vb_out by 1.2 mV and
+       1.4 mV and its settling was never judged, and the slow corners never reached saturation.
+     - serious
+     - The top drive of each corner found in the same run, and the levels below it follow.
+     - A closed-loop staircase after the trim finds the drive where the gain is 5 dB compressed, and four drives are
+       spaced evenly from -20 dBm to it: -7.97 dBm at tt, -6.83 at slow_cold, -3.82 at slow_hot and -13.32 at fast_cold.
+       Single runs printed loop gain and settling at every corner: 0.228, 0.133, 0.076 and 0.332, and 0.743 ns,
+       0.713 ns, 0.870 ns and 0.693 ns (adaptive bias notes). Unit tests of the top's reading and of the plan.
+   * - R37
+     - On a system Python `.ci/run` stopped at `pip install` (externally managed environment) before any test.
+     - serious
+     - Python packages in a virtual environment under build/ that sees the system's own packages, on PATH for the
+       benches.
+     - `.ci/run` with an empty HOME and a PATH of /usr/local/sbin, /usr/local/bin, /usr/sbin, /usr/bin, /sbin and /bin
+       alone, from a clean clone, made the environment, installed pytest into it and passed the unit tests (first steps
+       only, before the final CI run).
+   * - R38
+     - The driver runs out of current near 6 dBm out once the loop lifts, and its current falls with temperature
+       (about 7.3 mA at slow_cold).
+     - serious
+     - ib_driver from a temperature-flat reference, 8 mA to 10 mA at every corner, and the driver's load line set by
+       the interstage ratio, with its own gain drop at 6 dBm out at most 0.3 dB.
+     - Open (output headroom issue). The drive bench now prints the driver's own gain drop at 6 dBm out: 0.07 dB at
+       slow_cold and -0.79 dB (a rise) at fast_cold on the extracted core with its loop nearly inert (single runs).
+   * - R39
+     - The trim's sensitivity to area is 0.40, not 0.33, because the kit's area factor also scales re, so the worst of
+       60 samples is 5.8% to 5.9% today and a halved ballast drop with today's counts would give about 7.4%.
+     - serious
+     - The error table rewritten with this sensitivity, and 32 instances in the output arrays and in the replica for
+       the 25 mV drop.
+     - Open (output headroom issue).
+   * - R40
+     - The settling budget does not close: vb_out's 0.22 ns to 0.29 ns, stretched by the loop and the detector
+       mirror's pole, exceeds 0.5 ns at the planned loop gain.
+     - serious
+     - Loop gain at most 0.45 nominal and 0.55 in every sample, vb_out at most 0.15 ns open-loop, the detector mirror's
+       pole at most 30 ps, and the extra current in the power budget.
+     - Open (main-figure issue). The vb_out_step records bench gives today's open-loop settling (R30).
+   * - R41
+     - PAE at slow_hot binds the supply: about 34.8 mW at 6 dBm out against the 37.6 mW that 10% allows, before the
+       loop lifts.
+     - serious
+     - A budget of 33 mA of supply current at 6 dBm out at slow_hot, into which every change of current is entered.
+     - Open (output headroom issue). The drive bench now prints the supply current at 6 dBm out at every corner.

@@ -113,6 +113,21 @@ operating point, so the number of trials sets most of their cost.
   1.5849 V, and at 1.26 V 1.7148 and 1.7143 V. The AM-PM moves most, 0.03 degrees, by the
   curvature of the phase over the 2 dB between the two trials.
 
+Figures added for the redesign
+------------------------------
+
+- compress: one more trial, 20 dB above the 1 dB point from below, reads the transistors' saturated
+  output. It is a 1.3 ns transient at 0.25 ps like the search's trials, 96 s of cpu at slow_cold on a
+  loaded machine, about a sixth of the bench.
+- drive: the lowest collector-emitter voltage, the driver's own gain drop, the supply current and
+  the largest non-harmonic tone come from the trials that the search already runs. The trials save
+  all 16 output emitters and the driver's collectors, which adds columns to the trace but no solver
+  work.
+- envelope: the staircase that finds each corner's top drive is a 2.5 ns closed-loop transient at
+  1 ps, 54 s to 81 s of cpu at the loads of its trial runs, about a tenth of the bench. The drives
+  and the closed- and open-loop transients are otherwise as before (19.03 ns and 15.63 ns).
+  envelope_samples keeps its fixed drives and has no staircase.
+
 Tried and not adopted
 ---------------------
 
