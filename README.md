@@ -109,7 +109,7 @@ make system      # main job: power-up, trim and 60 GHz gain of the whole circuit
 bash .ci/run     # the tests: unit tests, then signoff run on every configuration
 ```
 
-`make test` is the test command that `.ci/run` runs after installing what it needs. `make layout` draws the core into `build/layout`, `make trim60` runs the 60-sample trim that CI leaves out and writes its record into `doc/trim60.rst`, `make crossings` runs the crossings that `doc/crossings.rst` records, and `make adaptive_seeds ADAPTIVE_SEEDS=A,B` runs the adaptive bench at fast_cold on two chosen mismatch seeds (records configuration in `records/`). `make thermal_window` runs the 30 ns hold at tt that bounds the self-heating error of the short RF windows (self-heating notes), `make flow` runs the trim logic through the kit's OpenROAD flow in `build/flow`, and `make datasheet` writes the datasheet's plots and results table from the last whole run in `build/signoff/pa60` (it needs matplotlib, `pip install matplotlib`, which CI does not use).
+`make test` is the test command that `.ci/run` runs after installing what it needs. Because a distribution's python3 refuses pip, `.ci/run` makes a virtual environment in `build/venv` that also sees the system's packages, installs pytest and NumPy into it where they are missing, and puts it first on PATH, so the benches' `python3` is that one. `make layout` draws the core into `build/layout`, `make trim60` runs the 60-sample trim that CI leaves out and writes its record into `doc/trim60.rst`, `make crossings` runs the crossings that `doc/crossings.rst` records, and `make adaptive_seeds ADAPTIVE_SEEDS=A,B` runs the adaptive bench at fast_cold on two chosen mismatch seeds (records configuration in `records/`). `make thermal_window` runs the 30 ns hold at tt that bounds the self-heating error of the short RF windows (self-heating notes), `make flow` runs the trim logic through the kit's OpenROAD flow in `build/flow`, and `make datasheet` writes the datasheet's plots and results table from the last whole run in `build/signoff/pa60` (it needs matplotlib, `pip install matplotlib`, which CI does not use).
 
 ## Layout of the repository
 
