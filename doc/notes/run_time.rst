@@ -147,6 +147,16 @@ Tried and not adopted
   and the agreement moved from -0.31 dB to -0.41 dB and OIP3 from 9.17 dBm to 8.99 dBm (CI run of
   81c3fb1), so the holds are back at 1 ns. A single model run at fast_cold after that (benches as in
   a7873b3, extracted core) gave agreement -0.307 dB, Psat 10.58 dBm and OIP3 9.17 dBm.
+- Shorter fits in the envelope benches. The injected steps take 18.2 ns of the 26.1 ns that each
+  envelope_samples run simulates, so fits of 1.5 ns would have cut that bench by about a third. The
+  traces of one envelope run at tt and two envelope_samples runs at fast_cold (single runs of
+  4074c17, extracted core) were fitted again over shorter windows. With both fits shortened the
+  largest loop gain fell from 0.228 to 0.142 at tt and from 0.192 to 0.150 at fast_cold at 2 ns, and
+  to 0.097 and 0.124 at 1.5 ns: the closed response carries a slow part that only the 3 ns window
+  sees, so a shorter window reads the loop as weaker and the row would fail later. With only the
+  open-loop fit shortened to 1.5 ns (its time constant is 0.20 ns to 0.24 ns) the largest loop gain
+  moved by -0.016 at tt and +0.015 at fast_cold, and by up to +0.035 at the lowest drive, which is
+  not a bias in one direction, so both fits stay at 3 ns.
 - Looser tolerances: reltol 2e-3 and 5e-3, abstol 1e-10 and vntol 1e-5 changed the Newton
   iterations of the envelope deck by under 5%; PSP evaluation of the 289 MOSFETs takes about 60% of
   each iteration.
