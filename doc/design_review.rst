@@ -258,9 +258,11 @@ design carries, and the test or run that covers it. Results name the run that pr
        6 dBm out; the ballast's idle drop halved on twice the instances.
      - Figures built: the compress bench reads Psat from one trial 20 dB above its 1 dB point (the output rose
        0.07 dB over the last 3 dB of drive at slow_cold), and the drive bench reads the lowest collector-emitter voltage
-       over all 16 output transistors at 6 dBm out. Single runs on the extracted core: Psat 8.24 dBm at slow_cold
-       (stretch row psat missed), lowest Vce 0.313 V at slow_cold and 0.473 V at fast_cold against the budget of
-       0.35 V. The redesign is open (output headroom issue).
+       over all 16 output transistors at 6 dBm out. CI run of 4074c17, extracted core: Psat 9.22, 8.24, 7.72 and
+       10.58 dBm at tt, slow_cold, slow_hot and fast_cold (stretch row psat missed at both slow corners; at slow_hot
+       the output fell 0.31 dB over the last 3 dB of drive, so the figure lies under the peak), lowest Vce 0.395,
+       0.313, 0.316 and 0.473 V against the budget of 0.35 V at slow_cold. The redesign is open (output headroom
+       issue).
    * - R35
      - At fast_cold the envelope bench refused its open-loop fit at -8 dBm in because of a 40 GHz tone that the
        integration makes, so bias_loop_gain printed nothing at the corner where the loop is strongest. No bench looked
@@ -268,11 +270,11 @@ design carries, and the test or run that covers it. Results name the run that pr
      - serious
      - Envelope fits integrated where they need it so that they are first order, and a tone figure at 6 dBm out.
      - With the top drive found at each corner (R36) the fits at fast_cold are first order with trapezoidal steps of
-       1 ps (rms residual 0.5% to 1.0% open, 1.7% to 4.1% closed, against 5%), and bias_loop_gain prints there (0.33,
-       single run). Gear at 1 ps was run at fast_cold and not adopted: it read the output 0.4 dB to 0.8 dB low and cost
+       1 ps (rms residual 0.5% to 1.0% open, 1.7% to 4.1% closed, against 5%), and bias_loop_gain prints there (0.33
+       in the CI run of 4074c17). Gear at 1 ps was run at fast_cold and not adopted: it read the output 0.4 dB to 0.8 dB low and cost
        40% more cpu (adaptive bias notes). The drive bench reports the largest tone of rf_out that is not a harmonic,
        10 GHz to 170 GHz, from its own trials, as the project row drive_spur (at most -60 dBc): -83.3 dBc at slow_cold and
-       -80.5 dBc at fast_cold, both at 40.75 GHz (single runs). Unit tests read known tones within 0.1 dB beside a carrier
+       -80.5 dBc at fast_cold, both at 40.75 GHz, and -92.8 dBc and -92.3 dBc at tt and slow_hot (CI run of 4074c17). Unit tests read known tones within 0.1 dB beside a carrier
        and its harmonics. Not yet run on the netlist with the line inductance, which no bench of the amplifier applies.
    * - R36
      - The envelope bench's drives were fixed at -20 to -8 dBm, so at slow_hot the steps moved vb_out by 1.2 mV and
@@ -281,24 +283,25 @@ design carries, and the test or run that covers it. Results name the run that pr
      - The top drive of each corner found in the same run, and the levels below it follow.
      - A closed-loop staircase after the trim finds the drive where the gain is 5 dB compressed, and four drives are
        spaced evenly from -20 dBm to it: -7.97 dBm at tt, -6.83 at slow_cold, -3.82 at slow_hot and -13.32 at fast_cold.
-       Single runs printed loop gain and settling at every corner: 0.228, 0.133, 0.076 and 0.332, and 0.743 ns,
-       0.713 ns, 0.870 ns and 0.693 ns (adaptive bias notes). Unit tests of the top's reading and of the plan.
+       The CI run of 4074c17 printed loop gain and settling at every corner: 0.228, 0.133, 0.076 and 0.332, and
+       0.743 ns, 0.713 ns, 0.870 ns and 0.693 ns (settling missed, pending). Unit tests of the top's reading and of the plan.
    * - R37
      - On a system Python `.ci/run` stopped at `pip install` (externally managed environment) before any test.
      - serious
      - Python packages in a virtual environment under build/ that sees the system's own packages, on PATH for the
        benches.
      - `.ci/run` with an empty HOME and a PATH of /usr/local/sbin, /usr/local/bin, /usr/sbin, /usr/bin, /sbin and /bin
-       alone, from a clean clone, made the environment, installed pytest into it and passed the unit tests (first steps
-       only, before the final CI run).
+       alone, from a clean clone, made the environment and passed the whole CI run of 4074c17 (29 min 10 s, 212 CPU
+       minutes).
    * - R38
      - The driver runs out of current near 6 dBm out once the loop lifts, and its current falls with temperature
        (about 7.3 mA at slow_cold).
      - serious
      - ib_driver from a temperature-flat reference, 8 mA to 10 mA at every corner, and the driver's load line set by
        the interstage ratio, with its own gain drop at 6 dBm out at most 0.3 dB.
-     - Open (output headroom issue). The drive bench now prints the driver's own gain drop at 6 dBm out: 0.07 dB at
-       slow_cold and -0.79 dB (a rise) at fast_cold on the extracted core with its loop nearly inert (single runs).
+     - Open (output headroom issue). The drive bench now prints the driver's own gain drop at 6 dBm out: -0.29 dB (a
+       rise) at tt, 0.07 dB at slow_cold, 0.37 dB at slow_hot and -0.79 dB at fast_cold on the extracted core with
+       its loop nearly inert (CI run of 4074c17).
    * - R39
      - The trim's sensitivity to area is 0.40, not 0.33, because the kit's area factor also scales re, so the worst of
        60 samples is 5.8% to 5.9% today and a halved ballast drop with today's counts would give about 7.4%.
@@ -318,4 +321,6 @@ design carries, and the test or run that covers it. Results name the run that pr
        loop lifts.
      - serious
      - A budget of 33 mA of supply current at 6 dBm out at slow_hot, into which every change of current is entered.
-     - Open (output headroom issue). The drive bench now prints the supply current at 6 dBm out at every corner.
+     - Open (output headroom issue). The drive bench now prints the supply current at 6 dBm out at every corner:
+       26.9, 26.5, 30.0 and 25.9 mA at tt, slow_cold, slow_hot and fast_cold (CI run of 4074c17), with the loop
+       nearly inert.
