@@ -27,7 +27,7 @@ TOLERANCE_DB = 0.05
 READ_DB = 0.15
 MAX_STEPS = 5
 LIMITS = Path(__file__).resolve().parent.parent / "signoff" / "pa60.limits.toml"
-VCE = {"vce_p": (OUTPUT_COLLECTORS[0], OUTPUT_EMITTERS[0]), "vce_n": (OUTPUT_COLLECTORS[1], OUTPUT_EMITTERS[1])}
+SCHEMATIC_EMITTERS = ("xdut.xcore.xoutput.ep1", "xdut.xcore.xoutput.en1")
 DRIVER = {"driver_db": DRIVER_COLLECTORS}
 # The spur is read over the last 30 periods (0.5 ns) of the trial hold, where the bias moves slowest.
 # At 2 GHz resolution the Blackman-Harris main lobe reaches 8 GHz from each harmonic, and the sidebands
@@ -50,38 +50,69 @@ def corner_vdd(name):
     raise MeasurementError(f"no corner {name} in {LIMITS.name}")
 
 
-def output_units(netlist):
-    """Collector and emitter probes of every output transistor of the extracted core, keyed by emitter.
-
-    Only the first emitter of each side carries a label, so the others are found by their collectors.
-    """
+def joined_lines(netlist):
     lines = []
     for line in netlist.splitlines():
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         else:
             lines.append(line)
+    return lines
+
+
+def subcircuits(netlist):
+    """Pins and instance lines of every subcircuit, in lower case."""
+    cells = {}
+    body = None
+    for line in joined_lines(netlist):
+        words = line.lower().split()
+        if words[:1] == [".subckt"] and len(words) > 1:
+            body = cells.setdefault(words[1], ([word for word in words[2:] if "=" not in word], []))[1]
+        elif words[:1] == [".ends"]:
+            body = None
+        elif body is not None and words and words[0].startswith("x") and len(words) >= 5:
+            body.append(words)
+    return cells
+
+
+def output_units(netlist):
+    """Collector and emitter probes of every output transistor of the core, keyed by emitter.
+
+    Only the first emitter of each side carries a label in the extracted core, so the others are found
+    by their collectors. The schematic keeps the output pair in its own subcircuit, whose nets are probed
+    through the instance (xdut.xcore.xoutput.ep1).
+    """
+    cells = subcircuits(netlist)
     collectors = {node.rpartition(".")[2]: node for node in OUTPUT_COLLECTORS}
     prefix = OUTPUT_EMITTERS[0].rpartition(".")[0]
     units = {}
-    inside = False
-    for line in lines:
-        words = line.lower().split()
-        if words[:1] == [".subckt"]:
-            inside = words[1:2] == ["pa60_core"]
-        elif words[:1] == [".ends"]:
-            inside = False
-        elif inside and words and words[0].startswith("x") and len(words) >= 5:
-            model = [word for word in words if "=" not in word][-1]
-            if model == "npn13g2" and words[1] in collectors:
-                units[f"vce_{words[3]}"] = (collectors[words[1]], f"{prefix}.{words[3]}")
+    for words in cells.get("pa60_core", ([], []))[1]:
+        model = [word for word in words if "=" not in word][-1]
+        if model == "npn13g2" and words[1] in collectors:
+            units[f"vce_{words[3]}"] = (collectors[words[1]], f"{prefix}.{words[3]}")
+        elif model in cells and model != "pa60_core":
+            pins, body = cells[model]
+            nets = dict(zip(pins, words[1:]))
+            for inner in body:
+                inner_model = [word for word in inner if "=" not in word][-1]
+                if inner_model == "npn13g2" and nets.get(inner[1]) in collectors:
+                    units[f"vce_{words[0]}_{inner[3]}"] = (collectors[nets[inner[1]]],
+                                                           f"{prefix}.{words[0]}.{inner[3]}")
 
     sides = [sum(collector == node for collector, _ in units.values()) for node in OUTPUT_COLLECTORS]
     emitters = {emitter for _, emitter in units.values()}
-    if sides[0] < 1 or sides[0] != sides[1] or not emitters.issuperset(OUTPUT_EMITTERS):
+    labelled = any(emitters.issuperset(pair) for pair in (OUTPUT_EMITTERS, SCHEMATIC_EMITTERS))
+    if sides[0] < 1 or sides[0] != sides[1] or not labelled:
         raise MeasurementError(f"the netlist holds {sides[0]} and {sides[1]} output transistors a side,"
                                f" without both labelled emitters")
     return units
+
+
+def peak_pairs(units):
+    """The peak collector-emitter voltage is read on the labelled first unit of each side."""
+    emitters = {emitter for _, emitter in units.values()}
+    labels = OUTPUT_EMITTERS if emitters.issuperset(OUTPUT_EMITTERS) else SCHEMATIC_EMITTERS
+    return {"vce_p": (OUTPUT_COLLECTORS[0], labels[0]), "vce_n": (OUTPUT_COLLECTORS[1], labels[1])}
 
 
 def spur_of(data, t_end):
@@ -128,6 +159,8 @@ def main():
     peak_only = abs(corner.vdd - corner_vdd(corner.name)) > 1e-6
     time_step = RF_STEP if peak_only else COMPRESSION_STEP
     code = search(corner)
+    units = output_units(corner.netlist.read_text())
+    vce = peak_pairs(units)
 
     if peak_only:
         small, units, more = None, {}, {}
@@ -135,7 +168,6 @@ def main():
         print(f"at {corner.vdd:g} V, away from the corner's supply, only the peak collector-emitter voltage is solved")
     else:
         # saving every output emitter adds a few columns to the trial traces and no solver work
-        units = output_units(corner.netlist.read_text())
         more = {"differential": DRIVER, "trough": units, "last": spur_of}
         small, reference = run_levels(corner, code, [SMALL_SIGNAL_DBM, REFERENCE_DBM], "drive_reference", HOLD,
                                       PERIODS, differential=DRIVER)
@@ -154,7 +186,7 @@ def main():
     level = TARGET_DBM - reference["gain_db"]
     for step in range(MAX_STEPS):
         result = run_levels(corner, code, [level - APPROACH_DB, level], f"drive{step}", [APPROACH_HOLD, TRIAL_HOLD],
-                            PERIODS, peak=VCE, step=time_step, **more)[1]
+                            PERIODS, peak=vce, step=time_step, **more)[1]
         steps.append((level, result))
         trials.append((result["pout_dbm"], figures_of(result, small, reference, units)))
         print(f"requested {level:.3f} dBm: input {result['pin_dbm']:.3f} dBm, output {result['pout_dbm']:.3f} dBm")

@@ -45,6 +45,28 @@ def test_every_output_emitter_is_found():
     assert units["vce_emitter____"] == ("xdut.pa_out_n", "xdut.xcore.emitter____")
 
 
+SCHEMATIC = """.subckt pa60_output in_p in_n out_p out_n vss
+XQP1 out_p in_p ep1 vss npn13G2 Nx=2
+XQP2 out_p in_p ep2 vss npn13G2 Nx=2
+XQN1 out_n in_n en1 vss npn13G2 Nx=2
+XQN2 out_n in_n en2 vss npn13G2 Nx=2
+.ends
+.subckt pa60_core drv_in_p drv_in_n vb_driver drv_out_p drv_out_n pa_in_p pa_in_n vb_out pa_out_p
++ pa_out_n code0 code1 code2 code3 code4 adaptive_en vcc vss
+xoutput pa_in_p pa_in_n pa_out_p pa_out_n vss pa60_output
+.ends
+"""
+
+
+def test_schematic_output_emitters_are_probed_through_the_instance():
+    units = drive.output_units(SCHEMATIC)
+    assert sorted(emitter for _, emitter in units.values()) == [
+        "xdut.xcore.xoutput.en1", "xdut.xcore.xoutput.en2", "xdut.xcore.xoutput.ep1", "xdut.xcore.xoutput.ep2"]
+    assert drive.peak_pairs(units) == {"vce_p": ("xdut.pa_out_p", "xdut.xcore.xoutput.ep1"),
+                                       "vce_n": ("xdut.pa_out_n", "xdut.xcore.xoutput.en1")}
+    assert drive.peak_pairs(drive.output_units(CORE))["vce_p"] == ("xdut.pa_out_p", "xdut.xcore.xoutput_ep1")
+
+
 @pytest.mark.parametrize("cut", ["X368 ", "Xoutput_XQP1 ", ".subckt pa60_core"])
 def test_uneven_or_unlabelled_output_fails(cut):
     netlist = "\n".join(line for line in CORE.splitlines() if not line.startswith(cut))
