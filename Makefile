@@ -92,6 +92,15 @@ adaptive_seeds: all
 thermal_window: all
 	signoff sim records/pa60_records.toml thermal --corner tt --out build/records/thermal
 
+# the output arrays and driver candidate of the records, drawn in a copy of the committed tree
+CANDIDATE := build/candidate_arrays
+
+candidate_arrays:
+	rm -rf $(CANDIDATE)
+	git clone --quiet . $(CANDIDATE)
+	cd $(CANDIDATE) && git apply ../../records/candidates/output_arrays.patch && $(MAKE) all \
+	  && signoff run signoff/pa60_core.toml
+
 # datasheet plots and results table from the last whole run, after running one if there is none
 DATASHEET_RUN ?= build/signoff/pa60
 DATASHEET_LABEL ?= the run in $(DATASHEET_RUN) at commit $(shell git describe --always --dirty)
@@ -101,4 +110,5 @@ datasheet: all doc/pa60_core.png
 	python3 doc/make_figures.py $(DATASHEET_RUN) doc/figures --label "$(DATASHEET_LABEL)"
 	python3 doc/datasheet_table.py $(DATASHEET_RUN)/spec/values.csv doc/datasheet_rows.rst --label "$(DATASHEET_LABEL)"
 
-.PHONY: all netlists logic layout unit signoff test system trim60 crossings adaptive_seeds thermal_window datasheet
+.PHONY: all netlists logic layout unit signoff test system trim60 crossings adaptive_seeds thermal_window datasheet \
+  candidate_arrays

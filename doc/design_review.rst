@@ -261,8 +261,13 @@ design carries, and the test or run that covers it. Results name the run that pr
        over all 16 output transistors at 6 dBm out. CI run of 4074c17, extracted core: Psat 9.22, 8.24, 7.72 and
        10.58 dBm at tt, slow_cold, slow_hot and fast_cold (stretch row psat missed at both slow corners; at slow_hot
        the output fell 0.31 dB over the last 3 dB of drive, so the figure lies under the peak), lowest Vce 0.395,
-       0.313, 0.316 and 0.473 V against the budget of 0.35 V at slow_cold. The redesign is open (output headroom
-       issue).
+       0.313, 0.316 and 0.473 V against the budget of 0.35 V at slow_cold. Three candidates were run on the
+       schematic (output compression notes, Output array candidates), and C1 was drawn as a records candidate
+       (``make candidate_arrays``): 16 units of Nx = 1 a side with 100 ohm each (25 mV idle), the replica 32 such
+       units and trim_ref 8.08 mA, with the interstage and output coils scaled by 0.8 for the extracted core. Single
+       runs on its extracted core at slow_cold: lowest Vce 0.381 V (met), Psat 8.51 dBm (missed; the trial lies
+       where the output already falls, and the approach window 3 dB below read 8.85 dBm). Not adopted yet: with it
+       the model's OP1dB lies 1.07 dB under the transistors' at fast_cold and bias_loop_gain prints nothing there.
    * - R35
      - At fast_cold the envelope bench refused its open-loop fit at -8 dBm in because of a 40 GHz tone that the
        integration makes, so bias_loop_gain printed nothing at the corner where the loop is strongest. No bench looked
@@ -299,16 +304,23 @@ design carries, and the test or run that covers it. Results name the run that pr
      - serious
      - ib_driver from a temperature-flat reference, 8 mA to 10 mA at every corner, and the driver's load line set by
        the interstage ratio, with its own gain drop at 6 dBm out at most 0.3 dB.
-     - Open (output headroom issue). The drive bench now prints the driver's own gain drop at 6 dBm out: -0.29 dB (a
-       rise) at tt, 0.07 dB at slow_cold, 0.37 dB at slow_hot and -0.79 dB at fast_cold on the extracted core with
-       its loop nearly inert (CI run of 4074c17).
+     - The drive bench prints the driver's own gain drop at 6 dBm out: -0.29 dB (a rise) at tt, 0.07 dB at
+       slow_cold, 0.37 dB at slow_hot and -0.79 dB at fast_cold on the first extracted core (CI run of 4074c17).
+       In the records candidate ib_driver is 1.3 times the trimmed DAC current plus a delta-Vbe share (8.3 mA to
+       9.5 mA at the four corners on the schematic) and the interstage steps down 3.5 to 1; with the candidate's
+       output arrays on the extracted core the drop is 0.01, 0.04, 0.25 and -0.08 dB (single runs, output
+       compression notes). Not adopted yet, with the arrays (R34).
    * - R39
      - The trim's sensitivity to area is 0.40, not 0.33, because the kit's area factor also scales re, so the worst of
        60 samples is 5.8% to 5.9% today and a halved ballast drop with today's counts would give about 7.4%.
      - serious
      - The error table rewritten with this sensitivity, and 32 instances in the output arrays and in the replica for
        the 25 mV drop.
-     - Open (output headroom issue).
+     - The error table was recomputed with re = 28.5 ohm from the kit's model card: s = 0.397 today, 0.569 for 32
+       units of Nx = 1 at 25 mV, worst of 60 5.80% and 5.84% (output compression notes). The records candidate's
+       arrays and replica have 32 units each. Over 20 samples on its extracted core (before the coils were scaled)
+       the trim ended within -2.5% to +2.6% at slow_cold and fast_cold, but the untrimmed spread widened to -22.3% to
+       +27.3%, and one slow_cold sample ended at code 31 with trim_range high (pending dac_range).
    * - R40
      - The settling budget does not close: vb_out's 0.22 ns to 0.29 ns, stretched by the loop and the detector
        mirror's pole, exceeds 0.5 ns at the planned loop gain.
@@ -321,6 +333,6 @@ design carries, and the test or run that covers it. Results name the run that pr
        loop lifts.
      - serious
      - A budget of 33 mA of supply current at 6 dBm out at slow_hot, into which every change of current is entered.
-     - Open (output headroom issue). The drive bench now prints the supply current at 6 dBm out at every corner:
-       26.9, 26.5, 30.0 and 25.9 mA at tt, slow_cold, slow_hot and fast_cold (CI run of 4074c17), with the loop
-       nearly inert.
+     - The drive bench prints the supply current at 6 dBm out at every corner: 26.9, 26.5, 30.0 and 25.9 mA at
+       tt, slow_cold, slow_hot and fast_cold on the first extracted core (CI run of 4074c17). With the new arrays,
+       driver and coils of the records candidate, single runs gave 29.1 mA and a PAE of 11.3% at slow_hot.

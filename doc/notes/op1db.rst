@@ -445,3 +445,114 @@ but no oscillation was seen in the compress transients, which are terminated in 
 ports. In the last trial from above of one of these runs, the output over its last 1 ns carries no
 tone away from the harmonics of 60 GHz stronger than -84 dBc. That reading was taken once, by hand,
 from the waveform, is not part of the bench, and was not repeated for the other runs.
+
+Output array candidates
+-----------------------
+
+The output stage saturated too close to 6 dBm because each unit's 100 ohm ballast carries the
+class-AB average current: on the extracted core at slow_cold an output emitter rose from 56 mV idle
+to 149 mV at saturation while the collectors fell to 0.29 V. The load stays at 185 ohm to 205 ohm
+differential, so the headroom comes from the ballast's idle drop. Three candidates were run on the
+schematic, each with the driver as it was then, at the code the trim search found (25 or 26 at the
+slow corners), with the adaptive loop closed:
+
+- C0, the arrays as drawn: 8 units of Nx = 2 a side, 100 ohm each (50 mV idle), a replica of 16 units
+  of Nx = 1 at 200 ohm and trim_ref 4.04 mA.
+- C1: 16 units of Nx = 1 a side, each with its own 100 ohm ballast (25 mV idle) and bypass, so the
+  emitter area and density are unchanged; a replica of 32 such units (trim_ref 8.08 mA), a
+  base-current sampler of two units with a 16 to 1 mirror, and the reference npn's two units at
+  100 ohm.
+- C2: as C1 with 150 ohm ballasts (37 mV idle).
+
+The trim's worst of 60 is computed from the error table of the trim budget (pa60 architecture, Bias
+trim and its error budget) with s = (Vt + I re)/(Vt + I R + I re), re = 28.5 ohm for one Nx = 1
+instance from the kit's model card, 2.5 sigma of the random terms, 1.1% of quantization, 0.25 LSB of
+DNL and 0.5% systematic.
+
+.. table:: Output array candidates on the schematic (single runs of 047706a with each patch)
+
+   ============================================= ======== ======== ======== ============
+   figure                                        C0       C1       C2       budget
+   ============================================= ======== ======== ======== ============
+   saturated output at slow_cold, dBm            8.72     8.46     8.25     at least 8.7
+   OP1dB at slow_cold, dBm                       0.82     4.71     2.22
+   lowest Vce at 6 dBm out, slow_cold, V         0.330    0.390    0.360    at least 0.35
+   gain drop at 6 dBm out, slow_hot, dB          2.59     1.39     2.04
+   PAE at 6 dBm out, slow_hot, %                 10.96    11.06    10.98    at least 10
+   supply at 6 dBm out, slow_hot, mA             30.31    30.35    30.33    at most 33
+   small-signal gain at slow_hot, dB             15.69    15.58    15.61    at least 12
+   sensitivity to area s                         0.397    0.569    0.468
+   trim worst of 60 (error table), %             5.80     5.84     5.24     at most 6
+   trimmed error over 20 samples at tt, %                 -4.0     -3.3     -6 to 6
+                                                          to 2.7   to 2.4
+   ============================================= ======== ======== ======== ============
+
+The saturated output is the compress bench's trial 20 dB above the 1 dB point. C1 moves that point
+up by 4 dB, so its trial lies at +6.4 dBm of input, where the output already falls (0.72 dB over
+the last 3 dB of drive). At the same -6 dBm of input C1 gives 8.67 dBm against 8.04 dBm for C0, so
+the row reads C1 low rather than C1 saturating lower. C1 was chosen: it alone holds the lowest
+collector-emitter voltage with margin, it halves the gain drop at 6 dBm out, and its trim error stays
+at today's 5.8%. C2 trims better (5.2%) but leaves 10 mV of headroom.
+
+C1 was then drawn together with a driver candidate: ib_driver from 1.3 times the trimmed DAC current
+plus a delta-Vbe share (8.3 mA to 9.5 mA of driver current at the four corners on the schematic,
+where its own drop at 6 dBm out was -0.11 dB at slow_cold and 0.18 dB at fast_cold against 0.01 dB
+and 0.78 dB before), a 3.5 to 1 interstage and 113 ohm across the driver bases. Sixteen units
+a side widen the output row from about 260 um to 466 um, which raised the extracted capacitance of
+each output collector from 25 fF to 43 fF and of each output base from 21 fF to 34 fF. With the
+coils of the schematic the candidate peaked at 54.5 GHz at tt, like the drawn core (54.5 GHz in the CI run), but
+with 1.6 dB less gain at 60 GHz. The interstage and output coils were therefore scaled by 0.8, which
+put the peak at 58.5 GHz (ac bench at tt, extracted; both scaled by 0.85 gave 57.5 GHz, and the
+output coils alone by 0.85 gave 54.8 GHz). Single runs on the extracted core:
+
+.. table:: Output arrays C1 with the new driver on the extracted core (single runs)
+
+   ============================================= ========= =========== =========== ============
+   figure                                        as drawn  C1, coils   C1, coils   budget
+                                                 (CI run   of the      scaled by
+                                                 4074c17)  schematic   0.8
+   ============================================= ========= =========== =========== ============
+   saturated output at slow_cold, dBm            8.24      8.25        8.51        at least 8.7
+   OP1dB at slow_cold, dBm                       -1.11     -1.39       0.36
+   lowest Vce at 6 dBm out, slow_cold, V         0.313     0.347       0.381       at least 0.35
+   driver's own gain drop at 6 dBm out, tt, dB   -0.29                 0.01        at most 0.3
+   the same at slow_cold, dB                     0.07      0.11        0.04        at most 0.3
+   the same at slow_hot, dB                      0.37      0.28        0.25        at most 0.3
+   the same at fast_cold, dB                     -0.79     -0.08       -0.08       at most 0.3
+   gain drop at 6 dBm out, slow_hot, dB          3.59      2.19        1.95
+   PAE at 6 dBm out, slow_hot, %                 10.84     10.18       11.28       at least 10
+   supply at 6 dBm out, slow_hot, mA             30.0      31.4        29.1        at most 33
+   small-signal gain at slow_hot, dB             15.29     12.99       14.44       13.5
+   gain at 60 GHz at tt, dB                      21.77     20.14       21.39
+   gain peak at tt, GHz                          54.5      54.5        58.5
+   ============================================= ========= =========== =========== ============
+
+The scaled coils meet every budget of the headroom except the saturated output, 8.51 dBm at
+slow_cold. Its trial lies at +1.9 dBm of input, where the output has fallen 0.34 dB over the last
+3 dB of drive, and the approach window 3 dB below it read 8.85 dBm before the bias had settled, so
+the peak lies above the row's reading. The row stays missed as printed.
+
+The same candidate also moved the specification's rows. At 6 dBm out the gain drop fell to 1.43 dB
+at tt, 2.30 dB at slow_cold, 1.95 dB at slow_hot and 1.03 dB at fast_cold (from 2.59, 3.79, 3.59 and
+1.88), AM-PM at slow_cold to 4.77 degrees (from 6.69, so that row is met), OP1dB at slow_cold to
+0.36 dBm and the transistors' OP1dB at fast_cold to 5.77 dBm (model bench). K and mu held at every
+corner (differential K at least 2.67, common-mode K at least 1.51, mu at least 1.057), and the
+detector current, start-up, quiet, system (14.60 dB at slow_hot) and drift benches met their rows.
+Three rows that the drawn core meets would fail with it, so the candidate is kept in the records
+(``make candidate_arrays``) and not drawn into the product:
+
+- The model's OP1dB lies 1.07 dB under the transistors' at fast_cold (limit 1 dB). The transistors'
+  gain falls only 0.1 dB per dB of drive around their 1 dB point there, so the output pair fit's
+  0.25 dB of error between the closed and open staircases moves the point by about 1 dB. Refits
+  with a smoothness bound of 30, an eighth-order lift and a gain slope tied to the knee's did not
+  bring it inside (-1.07, -1.04, and worse).
+- bias_loop_gain prints nothing at fast_cold: the closed-loop responses at three of the four drives
+  leave an rms residual of 5.1% to 5.6% of their amplitude against the 5% that a first-order fit
+  allows. Settling there improved to 0.60 ns.
+- The untrimmed spread widens (-22.3% to -7.2% at slow_cold and 7.5% to 27.3% at fast_cold over
+  20 samples), so one slow_cold sample ended at code 31 with trim_range high, although every sample
+  trimmed within -2.5% to +2.6%.
+
+The adaptive loop's redesign and a pair model that follows the bias separately in the closed and
+open staircases come before these arrays can be drawn into the product. Over two samples at
+fast_cold envelope_samples read a loop gain of 0.19 to 0.30 and settling of 0.68 ns to 0.70 ns.

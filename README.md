@@ -116,7 +116,7 @@ make system      # main job: power-up, trim and 60 GHz gain of the whole circuit
 bash .ci/run     # the tests: unit tests, then signoff run on every configuration
 ```
 
-`make test` is the test command that `.ci/run` runs after installing what it needs. Because a distribution's python3 refuses pip, `.ci/run` makes a virtual environment in `build/venv` that also sees the system's packages, installs pytest and NumPy into it where they are missing, and puts it first on PATH, so the benches' `python3` is that one. `make layout` draws the core into `build/layout`, `make trim60` runs the 60-sample trim that CI leaves out and writes its record into `doc/trim60.rst`, `make crossings` runs the crossings that `doc/crossings.rst` records, and `make adaptive_seeds ADAPTIVE_SEEDS=A,B` runs the adaptive bench at fast_cold on two chosen mismatch seeds (records configuration in `records/`). `make thermal_window` runs the 30 ns hold at tt that bounds the self-heating error of the short RF windows (self-heating notes), `make flow` runs the trim logic through the kit's OpenROAD flow in `build/flow`, and `make datasheet` writes the datasheet's plots and results table from the last whole run in `build/signoff/pa60` (it needs matplotlib, `pip install matplotlib`, which CI does not use).
+`make test` is the test command that `.ci/run` runs after installing what it needs. Because a distribution's python3 refuses pip, `.ci/run` makes a virtual environment in `build/venv` that also sees the system's packages, installs pytest and NumPy into it where they are missing, and puts it first on PATH, so the benches' `python3` is that one. `make layout` draws the core into `build/layout`, `make trim60` runs the 60-sample trim that CI leaves out and writes its record into `doc/trim60.rst`, `make crossings` runs the crossings that `doc/crossings.rst` records, and `make adaptive_seeds ADAPTIVE_SEEDS=A,B` runs the adaptive bench at fast_cold on two chosen mismatch seeds (records configuration in `records/`). `make candidate_arrays` applies the output headroom candidate in `records/candidates/` (16 output units a side, a new driver bias and interstage, not adopted in the product; output compression notes) to a copy of the committed tree in `build/candidate_arrays`, draws it and runs the core's own configuration on it. `make thermal_window` runs the 30 ns hold at tt that bounds the self-heating error of the short RF windows (self-heating notes), `make flow` runs the trim logic through the kit's OpenROAD flow in `build/flow`, and `make datasheet` writes the datasheet's plots and results table from the last whole run in `build/signoff/pa60` (it needs matplotlib, `pip install matplotlib`, which CI does not use).
 
 ## Layout of the repository
 
@@ -132,6 +132,6 @@ bash .ci/run     # the tests: unit tests, then signoff run on every configuratio
 | pa60meas | measurement code used by the benches (Fourier, compression search, loop gain, stability factors, trim) |
 | signoff | the sign-off configurations of the amplifier and of the drawn core, the locked limits and the pending list |
 | crossings | a configuration of the process crossings, run outside CI by `make crossings` |
-| records | a configuration for records outside CI, such as the adaptive bench on chosen mismatch seeds, the neutralization-line sweeps (line_sweep, lines_rf) and vb_out's open-loop step (vb_out_step) |
+| records | the output headroom candidate as a patch (`records/candidates/`), and a configuration for records outside CI, such as the adaptive bench on chosen mismatch seeds, the neutralization-line sweeps (line_sweep, lines_rf) and vb_out's open-loop step (vb_out_step) |
 | doc | the datasheet and its generators, design notes, the review table, the trim notes, the 60-sample trim record and the crossings |
 | tests | unit tests of the measurement code and planted faults |
