@@ -553,6 +553,12 @@ Three rows that the drawn core meets would fail with it, so the candidate is kep
   20 samples), so one slow_cold sample ended at code 31 with trim_range high, although every sample
   trimmed within -2.5% to +2.6%.
 
+``make trim60`` on a copy with the candidate applied (its table is kept as the candidate's 60-sample
+trim record in records/candidates/) ended every sample within -3.8% to +4.2% of the target, but on
+codes 11 to 22 at tt, 21 to 31 at slow_cold and 3 to 13 at fast_cold: five slow_cold samples lie
+above code 29 and three of them end with trim_range high. The range needs about one code more and
+a base current about two steps higher, which is the larger step of the dac_range row.
+
 The adaptive loop's redesign and a pair model that follows the bias separately in the closed and
 open staircases come before these arrays can be drawn into the product. Over two samples at
 fast_cold envelope_samples read a loop gain of 0.19 to 0.30 and settling of 0.68 ns to 0.70 ns.
