@@ -267,7 +267,9 @@ design carries, and the test or run that covers it. Results name the run that pr
        units and trim_ref 8.08 mA, with the interstage and output coils scaled by 0.8 for the extracted core. Single
        runs on its extracted core at slow_cold: lowest Vce 0.381 V (met), Psat 8.51 dBm (missed; the trial lies
        where the output already falls, and the approach window 3 dB below read 8.85 dBm). Not adopted yet: with it
-       the model's OP1dB lies 1.07 dB under the transistors' at fast_cold and bias_loop_gain prints nothing there.
+       the model's OP1dB lies 1.44 dB under the transistors' at fast_cold (1.07 dB with the first drawing's wider
+       bypass capacitors), and the DAC's range no longer covers the untrimmed spread (60-sample record of the
+       candidate: codes 3 to 31).
    * - R35
      - At fast_cold the envelope bench refused its open-loop fit at -8 dBm in because of a 40 GHz tone that the
        integration makes, so bias_loop_gain printed nothing at the corner where the loop is strongest. No bench looked

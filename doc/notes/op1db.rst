@@ -505,50 +505,57 @@ with 1.6 dB less gain at 60 GHz. The interstage and output coils were therefore 
 put the peak at 58.5 GHz (ac bench at tt, extracted; both scaled by 0.85 gave 57.5 GHz, and the
 output coils alone by 0.85 gave 54.8 GHz). Single runs on the extracted core:
 
-.. table:: Output arrays C1 with the new driver on the extracted core (single runs)
+.. table:: Output arrays C1 with the new driver on the extracted core (single runs; bypass capacitor side and coils)
 
-   ============================================= ========= =========== =========== ============
-   figure                                        as drawn  C1, coils   C1, coils   budget
-                                                 (CI run   of the      scaled by
-                                                 4074c17)  schematic   0.8
-   ============================================= ========= =========== =========== ============
-   saturated output at slow_cold, dBm            8.24      8.25        8.51        at least 8.7
-   OP1dB at slow_cold, dBm                       -1.11     -1.39       0.36
-   lowest Vce at 6 dBm out, slow_cold, V         0.313     0.347       0.381       at least 0.35
-   driver's own gain drop at 6 dBm out, tt, dB   -0.29                 0.01        at most 0.3
-   the same at slow_cold, dB                     0.07      0.11        0.04        at most 0.3
-   the same at slow_hot, dB                      0.37      0.28        0.25        at most 0.3
-   the same at fast_cold, dB                     -0.79     -0.08       -0.08       at most 0.3
-   gain drop at 6 dBm out, slow_hot, dB          3.59      2.19        1.95
-   PAE at 6 dBm out, slow_hot, %                 10.84     10.18       11.28       at least 10
-   supply at 6 dBm out, slow_hot, mA             30.0      31.4        29.1        at most 33
-   small-signal gain at slow_hot, dB             15.29     12.99       14.44       13.5
-   gain at 60 GHz at tt, dB                      21.77     20.14       21.39
-   gain peak at tt, GHz                          54.5      54.5        58.5
-   ============================================= ========= =========== =========== ============
+   =========================================== ======== ========= ======== ============ =============
+   figure                                      as drawn 24.2 um,  24.2 um, 14.2 um,     budget
+                                               (CI run  coils of  coils    coils
+                                               4074c17) schematic x 0.8    x 0.8
+   =========================================== ======== ========= ======== ============ =============
+   saturated output at slow_cold, dBm          8.24     8.25      8.51     8.47         at least 8.7
+   OP1dB at slow_cold, dBm                     -1.11    -1.39     0.36     0.27
+   lowest Vce at 6 dBm out, slow_cold, V       0.313    0.347     0.381    0.378        at least 0.35
+   driver's own gain drop at 6 dBm out, tt, dB -0.29              0.01                  at most 0.3
+   the same at slow_cold, dB                   0.07     0.11      0.04     0.03         at most 0.3
+   the same at slow_hot, dB                    0.37     0.28      0.25     0.24         at most 0.3
+   the same at fast_cold, dB                   -0.79    -0.08     -0.08                 at most 0.3
+   gain drop at 6 dBm out, slow_hot, dB        3.59     2.19      1.95     1.98
+   PAE at 6 dBm out, slow_hot, %               10.84    10.18     11.28    11.30        at least 10
+   supply at 6 dBm out, slow_hot, mA           30.0     31.4      29.1     29.1         at most 33
+   small-signal gain at slow_hot, dB           15.29    12.99     14.44    14.53        13.5
+   gain at 60 GHz at tt, dB                    21.77    20.14     21.39    21.57
+   gain peak at tt, GHz                        54.5     54.5      58.5     58.2
+   loop gain at fast_cold                      0.33               none     0.35 to 0.40 at most 0.8
+   model less transistor OP1dB, fast_cold, dB  -0.31              -1.07    -1.44        -1 to 1
+   =========================================== ======== ========= ======== ============ =============
 
 The scaled coils meet every budget of the headroom except the saturated output, 8.51 dBm at
-slow_cold. Its trial lies at +1.9 dBm of input, where the output has fallen 0.34 dB over the last
-3 dB of drive, and the approach window 3 dB below it read 8.85 dBm before the bias had settled, so
-the peak lies above the row's reading. The row stays missed as printed.
+slow_cold with the 24.2 um capacitors and 8.47 dBm with the 14.2 um ones. Its trial lies at +1.9 dBm
+of input, where the output has fallen 0.34 dB over the last 3 dB of drive, and the approach window
+3 dB below it read 8.85 dBm before the bias had settled, so the peak lies above the row's reading.
+The row stays missed as printed.
 
-The same candidate also moved the specification's rows. At 6 dBm out the gain drop fell to 1.43 dB
-at tt, 2.30 dB at slow_cold, 1.95 dB at slow_hot and 1.03 dB at fast_cold (from 2.59, 3.79, 3.59 and
-1.88), AM-PM at slow_cold to 4.77 degrees (from 6.69, so that row is met), OP1dB at slow_cold to
-0.36 dBm and the transistors' OP1dB at fast_cold to 5.77 dBm (model bench). K and mu held at every
-corner (differential K at least 2.67, common-mode K at least 1.51, mu at least 1.057), and the
-detector current, start-up, quiet, system (14.60 dB at slow_hot) and drift benches met their rows.
-Three rows that the drawn core meets would fail with it, so the candidate is kept in the records
-(``make candidate_arrays``) and not drawn into the product:
+The first drawing used 24.2 um bypass capacitors, as wide as two units (layout notes). With them the
+closed-loop responses of the reference emitters at fast_cold left an rms residual of 5.1% to 5.6% of
+their amplitude at three of the four drives, against the 5% that a first-order fit allows, so
+bias_loop_gain printed nothing there. With 14.2 um capacitors (0.3 pF, the old capacitance per
+emitter) spaced under their units the fits pass (3.6% to 4.9%) and the loop gain reads 0.35 to 0.40,
+with settling of 0.71 ns. That drawing is the records candidate (``make candidate_arrays``).
 
-- The model's OP1dB lies 1.07 dB under the transistors' at fast_cold (limit 1 dB). The transistors'
-  gain falls only 0.1 dB per dB of drive around their 1 dB point there, so the output pair fit's
-  0.25 dB of error between the closed and open staircases moves the point by about 1 dB. Refits
-  with a smoothness bound of 30, an eighth-order lift and a gain slope tied to the knee's did not
-  bring it inside (-1.07, -1.04, and worse).
-- bias_loop_gain prints nothing at fast_cold: the closed-loop responses at three of the four drives
-  leave an rms residual of 5.1% to 5.6% of their amplitude against the 5% that a first-order fit
-  allows. Settling there improved to 0.60 ns.
+The candidate also moved the specification's rows (24.2 um capacitors, scaled coils). At 6 dBm out the
+gain drop fell to 1.43 dB at tt, 2.30 dB at slow_cold, 1.95 dB at slow_hot and 1.03 dB at fast_cold
+(from 2.59, 3.79, 3.59 and 1.88), AM-PM at slow_cold to 4.77 degrees (from 6.69, so that row is
+met), OP1dB at slow_cold to 0.36 dBm and the transistors' OP1dB at fast_cold to 5.77 dBm (model
+bench). K and mu held at every corner (differential K at least 2.67, common-mode K at least 1.51, mu
+at least 1.057), and the detector current, start-up, quiet, system (14.60 dB at slow_hot) and drift
+benches met their rows. One row that the drawn core meets would fail with it and the DAC's range no
+longer covers the spread, so the candidate is kept in the records and not drawn into the product:
+
+- The model's OP1dB lies 1.07 dB (24.2 um) and 1.44 dB (14.2 um) under the transistors' at fast_cold,
+  against 1 dB. The transistors' gain falls only 0.1 dB per dB of drive around their 1 dB point
+  there, so the output pair fit's 0.25 dB of error between the closed and open staircases moves the
+  point by about 1 dB. Refits of the 24.2 um run with a smoothness bound of 30, an eighth-order lift
+  and a gain slope tied to the knee's did not bring it inside (-1.07, -1.04, and worse).
 - The untrimmed spread widens (-22.3% to -7.2% at slow_cold and 7.5% to 27.3% at fast_cold over
   20 samples), so one slow_cold sample ended at code 31 with trim_range high, although every sample
   trimmed within -2.5% to +2.6%.
