@@ -464,6 +464,11 @@ slow corners), with the adaptive loop closed:
   100 ohm.
 - C2: as C1 with 150 ohm ballasts (37 mV idle).
 
+The drive bench first failed on the schematic, because it looked for the output emitters under the
+flat names of the extracted core, while the schematic keeps them one level down in the output
+pair's own subcircuit. It now finds them there too, with a unit test, and its figures on the
+extracted core did not move.
+
 The trim's worst of 60 is computed from the error table of the trim budget (pa60 architecture, Bias
 trim and its error budget) with s = (Vt + I re)/(Vt + I R + I re), re = 28.5 ohm for one Nx = 1
 instance from the kit's model card, 2.5 sigma of the random terms, 1.1% of quantization, 0.25 LSB of

@@ -66,7 +66,7 @@ The loop gain comes from first-order fits of the reference emitters' response to
 
 The saturated output is read 20 dB above the 1 dB point's input, at the end of a 1 ns hold. At slow_cold the output still rose 0.07 dB over the last 3 dB of drive, but at tt and slow_hot it fell (0.05 dB and 0.31 dB), so there the figure lies a little under the peak output. The budgets beside the drive bench's figures are the plan's, for the redesign of the output arrays and the driver (design review rows R34, R38 and R41). They are printed, not gated: their limits come with the circuits that meet them.
 
-The main figure is missed. On the extracted core the detector's base nets carry 28 fF of routing capacitance against their 24 fF coupling capacitors, which halves the detector's drive, so the adaptive loop adds only 0.51 dB to the 1 dB point at tt, against 8.70 dB on the schematic. Seven attempts on the extracted core and the detector trials on the schematic are recorded in the output compression notes.
+The main figure is missed. On the extracted core the detector's base nets carry 28 fF of routing capacitance against their 24 fF coupling capacitors, which halves the detector's drive, so the adaptive loop adds only 0.51 dB to the 1 dB point at tt, against 8.70 dB on the schematic. Seven attempts on the extracted core and the detector trials on the schematic are recorded in the output compression notes. A candidate for the output headroom (16 output units of Nx = 1 a side, a new driver bias and interstage; `make candidate_arrays`) raised the transistors' OP1dB at fast_cold to 5.77 dBm on its own extracted core in single runs, but it is not drawn into the product yet, because with it the model's OP1dB lies 1.44 dB under the transistors' at fast_cold and the DAC's range no longer covers the untrimmed spread (output compression notes, Output array candidates).
 
 The verdicts of that run were SIGNOFF OPEN for `signoff/pa60.toml`, every failure on the pending list, and SIGNOFF PASS for `signoff/pa60_core.toml`: zero DRC errors, an LVS match and core_gain at every corner. All three planted faults of the amplifier's configuration were caught: neutralization tied to the own collector on differential mu (0.005 at fast_cold), the detector mirror's output on vss on detector_current (1.79 µA to 2.06 µA), and the logic deciding two clocks early on the logic testbench (136 failures). The missing emitter-return via failed the core's LVS. Against the run of 81c3fb1 the circuits did not change. The benches added the saturated output, the drive bench's four figures and the envelope bench's top drives, and every figure that both runs print agrees, except the envelope bench's, whose drives moved to each corner's own top, and the model's rows, whose staircase holds went back to 1 ns after that run (agreement -0.31 dB instead of -0.41 dB at fast_cold, and within 0.01 dB elsewhere). The model, logic, reset and flow rows are described in the datasheet (`doc/datasheet.rst`), whose results table and plots `make datasheet` wrote from this run.
 
@@ -74,7 +74,7 @@ The verdicts of that run were SIGNOFF OPEN for `signoff/pa60.toml`, every failur
 
 ## Run time
 
-The whole `.ci/run` of that run (4074c17) took 29 min 10 s of wall time on 8 cores and 212 CPU minutes (12,679 s user and 69 s system, from `/usr/bin/time`), from a clean clone with an empty HOME and a PATH of the system directories alone. The wall time is inside both the 30 minutes of the CI aim and the 35 minutes of the budget. The CPU is 12 minutes over the budget of 200 and inside the ceiling of 240, so the budget is missed. The benches that existed at c9bb704, with the build and the faults, cost 179 CPU minutes in this run against their aim of 160. No corner, sample, drive level, row or fault was removed. The bench run time notes give the reasons for each window and step and the figures that moved.
+The whole `.ci/run` of that run (4074c17) took 29 min 10 s of wall time on 8 cores and 212 CPU minutes (12,679 s user and 69 s system, from `/usr/bin/time`), from a clean clone with an empty HOME and a PATH of the system directories alone. The wall time is inside both the 30 minutes of the CI aim and the 35 minutes of the budget. The CPU is 12 minutes over the budget of 200 and inside the ceiling of 240, so the budget is missed. The benches that existed at c9bb704, with the build and the faults, cost 179 CPU minutes in this run against their aim of 160. No corner, sample, drive level, row or fault was removed. The bench run time notes give the reasons for each window and step and the figures that moved. A second clean-clone CI run, of f0bb64f, whose benches differ only in the drive bench's lookup of the output transistors, took 28 min 26 s and 208 CPU minutes (12,410 s user and 66 s system) and printed every figure of the amplifier's configuration identical to the run of 4074c17, so the budget is missed there too.
 
 The table gives each bench's budget, written before the windows changed, and its cost in the CI runs of c9bb704, 9bf1ccd, 81c3fb1 and 4074c17. The cost of a run is the time between the first and the last file of its run folder (each run is one single-threaded process, with eight running at once), and excludes the extraction (about 3 s a run). The cost of one run moves by 10% to 30% between CI runs where nothing in it changed (compress and adaptive from c9bb704 to 9bf1ccd, envelope and trim from 9bf1ccd to 81c3fb1), and single runs of one deck on an idle machine moved by a third, so the per-run figures carry that much noise.
 
