@@ -469,6 +469,10 @@ flat names of the extracted core, while the schematic keeps them one level down 
 pair's own subcircuit. It now finds them there too, with a unit test, and its figures on the
 extracted core did not move.
 
+The first cut of the candidate also left the system bench forcing 4.04 mA into trim_ref, half of
+what the 32-unit replica needs, so the whole-circuit run would have trimmed the output pair to
+about half its current. The candidate forces 8.08 mA there, as the trim search does.
+
 The trim's worst of 60 is computed from the error table of the trim budget (pa60 architecture, Bias
 trim and its error budget) with s = (Vt + I re)/(Vt + I R + I re), re = 28.5 ohm for one Nx = 1
 instance from the kit's model card, 2.5 sigma of the random terms, 1.1% of quantization, 0.25 LSB of
