@@ -84,6 +84,11 @@ core, so it is simulated from its schematic netlist beside the extracted core.
 
 .. include:: datasheet_rows.rst
 
+The peak collector-emitter voltage of an output transistor at 1.26 V and 6 dBm out, 1.71 V to
+1.76 V (vce_peak, drive bench, CI run of 4074c17, extracted core), exceeds the npn13G2 BVceo of the kit's process specification (SG13G2 Process
+Specification, Bipolar Parameters, npn13g2 with an emitter of 0.07 um by 0.9 um: 1.6 V typical,
+1.4 V minimum) and stays below its BVcbo (4.8 V typical, 3.8 V minimum).
+
 Curves
 ------
 
@@ -143,3 +148,9 @@ adaptive loop lifts the bias too little (output compression notes). The rows tha
 (gain and AM-PM at 6 dBm, adaptive gain, settling) are missed as well. Each missed row is listed
 in the results table with its best figure, and with its reason in the project's pending file. The
 redesign of the output pair's bias and neutralization is the next step.
+
+K and mu are met at the driver bases and output collectors, with both baluns in place and their
+single-ended ports open, on the capacitance-only extraction. With the inductance of the drawn
+neutralization lines, which that extraction leaves out, the differential K and mu fall below 1 at
+every corner (K 0.02 at tt; line sweep of the records configuration on the extracted core, outside
+CI, stability notes), and the item stands in pending until the neutralization holds with it.

@@ -338,3 +338,8 @@ design carries, and the test or run that covers it. Results name the run that pr
      - The drive bench prints the supply current at 6 dBm out at every corner: 26.9, 26.5, 30.0 and 25.9 mA at
        tt, slow_cold, slow_hot and fast_cold on the first extracted core (CI run of 4074c17). With the new arrays,
        driver and coils of the records candidate, single runs gave 29.1 mA and a PAE of 11.3% at slow_hot.
+   * - R42
+     - A trim_start edge in a search's last two clocks starts another search after it.
+     - minor
+     - None in logic; trim notes state it; production raises trim_start once.
+     - The logic testbench's second edge comes ten clocks in; not simulated here.

@@ -100,12 +100,14 @@ idle, fuse_valid high          fuse_code, first loaded on the third clock after 
 idle, fuse_valid low           held (the searched code, the last fused code, or 16)
 ============================== ================================================================
 
-A search starts three clocks after trim_start rises and runs for 24 clocks, with trim_en high.
-Only a rising edge starts one, so a trim_start held high starts exactly one search, and the next
-search needs trim_start low and then high again. A rising edge during a search is ignored, and
-trim_start still high when the search ends does not start another. A pulse shorter than a clock
-starts one complete search if a rising clock edge samples it high, and nothing otherwise. The
-start flops reset high, so a trim_start held high through reset starts nothing.
+A search starts three clocks after trim_start rises and runs for 24 clocks, with trim_en high. Only
+a rising edge starts one, so a trim_start held high starts exactly one search, and the next search
+needs trim_start low and then high again. The edge is detected after the synchronizer. A rising
+edge while trim_en is high is ignored, except in the last two clocks of the search, where it starts
+another search once the first ends. A trim_start that rose earlier and is still high when the
+search ends does not start another. A pulse shorter than a clock starts one complete search if a
+rising clock edge samples it high, and nothing otherwise. The start flops reset high, so a
+trim_start held high through reset starts nothing.
 
 rst_n low ends a search at once and returns every output to its reset value. The next rising edge
 of trim_start then runs a complete search.

@@ -34,11 +34,11 @@ Every bench of the amplifier's configuration simulates the drawn core `pa60_core
 | supply current at 6 dBm out, mA (drive) | budget ≤ 33 at slow_hot | 26.9 | 26.5 | 30.0 | 25.9 | reported, budget met |
 | largest tone of rf_out that is not a harmonic of 60 GHz, at 6 dBm out, dBc (drive, project row) | ≤ -60 | -92.8 | -83.3 | -92.3 | -80.5 | met |
 | adaptive OP1dB gain, dB (adaptive) | ≥ 2, tt only | 0.51 | | | | missed, pending |
-| peak Vce at 1.26 V, V (drive) | reported | 1.74 | 1.71 | 1.71 | 1.76 | stretch |
-| K, differential (stability) | > 1 | 7.25 | 9.60 | 12.19 | 2.93 | met |
-| mu, differential (stability) | > 1 | 1.069 | 1.069 | 1.068 | 1.069 | met |
-| K, common mode (stability) | > 1 | 6.76 | 12.03 | 14.71 | 2.70 | met |
-| mu, common mode (stability) | > 1 | 1.136 | 1.136 | 1.136 | 1.136 | met |
+| peak Vce at 1.26 V, V (drive) | reported | 1.74 | 1.71 | 1.71 | 1.76 | stretch; the peak collector-emitter voltage of an output transistor at 1.26 V and 6 dBm out, 1.71 V to 1.76 V, exceeds the npn13G2 BVceo of the kit's process specification (1.6 V typical, 1.4 V minimum) and stays below its BVcbo (4.8 V typical, 3.8 V minimum) |
+| K, differential (stability) | > 1 | 7.25 | 9.60 | 12.19 | 2.93 | met without line inductance, pending |
+| mu, differential (stability) | > 1 | 1.069 | 1.069 | 1.068 | 1.069 | met without line inductance, pending |
+| K, common mode (stability) | > 1 | 6.76 | 12.03 | 14.71 | 2.70 | met without line inductance, pending |
+| mu, common mode (stability) | > 1 | 1.136 | 1.136 | 1.136 | 1.136 | met without line inductance, pending |
 | output with no input, dBm (quiet) | ≤ -40 | -226 | -225 | -225 | -229 | met |
 | largest internal tone, dBV (quiet) | ≤ -60 | -105 | -100 | -103 | -111 | met |
 | adaptive loop gain (envelope) | 0 to 0.8 | 0.23 | 0.13 | 0.08 | 0.33 | met |
