@@ -84,10 +84,11 @@ core, so it is simulated from its schematic netlist beside the extracted core.
 
 .. include:: datasheet_rows.rst
 
-The peak collector-emitter voltage of an output transistor at 1.26 V and 6 dBm out, 1.71 V to
-1.76 V (vce_peak, drive bench, CI run of 4074c17, extracted core), exceeds the npn13G2 BVceo of the kit's process specification (SG13G2 Process
-Specification, Bipolar Parameters, npn13g2 with an emitter of 0.07 um by 0.9 um: 1.6 V typical,
-1.4 V minimum) and stays below its BVcbo (4.8 V typical, 3.8 V minimum).
+The peak collector-emitter voltage of an output transistor at 1.26 V and 6 dBm out, 1.71 V to 1.76 V
+(vce_peak, drive bench, CI run of 4074c17, extracted core), exceeds the npn13G2 BVceo of the kit's
+process specification (SG13G2 Process Specification, Bipolar Parameters, npn13g2 with an emitter of
+0.07 um by 0.9 um: 1.6 V typical, 1.4 V minimum) and stays below its BVcbo (4.8 V typical, 3.8 V
+minimum).
 
 Curves
 ------

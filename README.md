@@ -74,7 +74,7 @@ The verdicts of that run were SIGNOFF OPEN for `signoff/pa60.toml`, every failur
 
 ## Run time
 
-The whole `.ci/run` of that run (4074c17) took 29 min 10 s of wall time on 8 cores and 212 CPU minutes (12,679 s user and 69 s system, from `/usr/bin/time`), from a clean clone with an empty HOME and a PATH of the system directories alone. The wall time is inside both the 30 minutes of the CI aim and the 35 minutes of the budget. The CPU is 12 minutes over the budget of 200 and inside the ceiling of 240, so the budget is missed. The benches that existed at c9bb704, with the build and the faults, cost 179 CPU minutes in this run against their aim of 160. No corner, sample, drive level, row or fault was removed. The bench run time notes give the reasons for each window and step and the figures that moved. A second clean-clone CI run, of f0bb64f, whose benches differ only in the drive bench's lookup of the output transistors, took 28 min 26 s and 208 CPU minutes (12,410 s user and 66 s system) and printed every figure of the amplifier's configuration identical to the run of 4074c17, so the budget is missed there too.
+The whole `.ci/run` of that run (4074c17) took 29 min 10 s of wall time on 8 cores and 212 CPU minutes (12,679 s user and 69 s system, from `/usr/bin/time`), from a clean clone with an empty HOME and a PATH of the system directories alone. The wall time is inside both the 30 minutes of the CI aim and the 35 minutes of the budget. The CPU is 12 minutes over the budget of 200 and inside the ceiling of 240, so the budget is missed. The benches that existed at c9bb704, with the build and the faults, cost 179 CPU minutes in this run against their aim of 160. No corner, sample, drive level, row or fault was removed. The bench run time notes give the reasons for each window and step and the figures that moved. A second clean-clone CI run, of f0bb64f, whose benches differ only in the drive bench's lookup of the output transistors, took 28 min 26 s and 208 CPU minutes (12,410 s user and 66 s system) and printed every figure of the amplifier's configuration identical to the run of 4074c17, so the budget is missed there too. A third, of ac85f9a (documents changed only), ran on a slower machine (Xeon at 2.0 GHz, each bench run about 2.3 times as long: compress at tt 789 s against 342 s) and took 1 h 12 min 11 s of wall time and 524 CPU minutes (31,304 s user and 149 s system); it exited 0 with the same verdicts and every figure of the results table unchanged, and on that machine both the 35-minute and the 200-CPU-minute budgets are missed.
 
 The table gives each bench's budget, written before the windows changed, and its cost in the CI runs of c9bb704, 9bf1ccd, 81c3fb1 and 4074c17. The cost of a run is the time between the first and the last file of its run folder (each run is one single-threaded process, with eight running at once), and excludes the extraction (about 3 s a run). The cost of one run moves by 10% to 30% between CI runs where nothing in it changed (compress and adaptive from c9bb704 to 9bf1ccd, envelope and trim from 9bf1ccd to 81c3fb1), and single runs of one deck on an idle machine moved by a third, so the per-run figures carry that much noise.
 
